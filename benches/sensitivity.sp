@@ -9,18 +9,21 @@ set wr_vecnames
 * bisection on regen's envelope, 0 to 500 mVpp in six steps
 set low = 0
 set high = 0.5
+let end = 2.5e-9
+let early_from = end - envelope_span - envelope_window
+let early_to = end - envelope_span
+let late_from = end - envelope_window
 repeat 6
   let middle = ($low + $high)/2
   alterparam ain = $&middle
   reset
-  tran 0.25p 2.5n
+  tran 0.25p $&end
   let early = 0
   let late = 0
   let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
-  meas tran early pp tank_d from=1.5n to=1.75n
-  meas tran late pp tank_d from=2.25n to=2.5n
-  * as tools/judge.py: held at five times the kick, or growing by 10%
-  if ((late >= 0.95*early) & (late >= 5m)) | (late >= 1.1*early)
+  meas tran early pp tank_d from=$&early_from to=$&early_to
+  meas tran late pp tank_d from=$&late_from to=$&end
+  if ((late >= envelope_hold*early) & (late >= envelope_floor)) | (late >= envelope_grow*early)
     set high = "$&middle"
   else
     set low = "$&middle"

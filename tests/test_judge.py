@@ -115,3 +115,22 @@ def test_least_input_without_candidate_fails(tmp_path):
 def test_small_growing_envelope_divides_and_small_steady_one_does_not(tmp_path):
     assert judge.judge(wave(tmp_path / "g.txt", 1.3, tank=0.001), FIN)["ratio"] == pytest.approx(16, abs=0.01)
     assert judge.judge(wave(tmp_path / "s.txt", 1.0, tank=0.001), FIN)["ratio"] == 0
+
+
+def test_envelope_rule_is_read_from_the_deck_include():
+    assert (judge.HOLD_RATIO, judge.MIN_TANK_VPP, judge.GROW_RATIO) == (0.95, 0.005, 1.1)
+    assert (judge.ENVELOPE_WINDOW, judge.ENVELOPE_SPAN) == (0.25e-9, 0.75e-9)
+
+
+def test_envelope_rule_missing_number_fails(tmp_path):
+    rule = tmp_path / "envelope.spice"
+    rule.write_text(".csparam envelope_hold = 0.95\n.csparam envelope_floor = 0.005\n")
+    with pytest.raises(ValueError):
+        judge.envelope_rule(rule)
+
+
+def test_envelope_rule_garbled_line_fails(tmp_path):
+    rule = tmp_path / "envelope.spice"
+    rule.write_text(judge.ENVELOPE_RULE.read_text().replace("envelope_grow = 1.1", "envelope_grow 1.1"))
+    with pytest.raises(ValueError):
+        judge.envelope_rule(rule)

@@ -9,19 +9,35 @@ output's differential voltages). Figures are printed as '<name>SUFFIX = value' f
 """
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-# windows, in seconds from the end of the run
-ENVELOPE_WINDOW = 0.25e-9
-ENVELOPE_SPAN = 0.75e-9
+ENVELOPE_RULE = Path(__file__).resolve().parents[1] / "benches" / "include" / "envelope.spice"
 COUNT_WINDOW = 1.2e-9
 
-# Regen divides when its late envelope keeps 95% of the earlier one at five times the kick or more, or when it
-# grows by 10% whatever its size, because near the threshold it takes nanoseconds to grow from the kick.
-HOLD_RATIO = 0.95
-MIN_TANK_VPP = 0.005
-GROW_RATIO = 1.1
+
+def envelope_rule(path=ENVELOPE_RULE):
+    """The envelope rule's numbers from the .csparam lines that the decks include too."""
+    rule = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".csparam"):
+            found = re.fullmatch(r"\.csparam\s+(envelope_\w+)\s*=\s*(\S+)", line.strip())
+            if not found:
+                raise ValueError(f"{path}: cannot read {line!r}")
+            rule[found[1]] = float(found[2])
+    wanted = {"envelope_hold", "envelope_floor", "envelope_grow", "envelope_window", "envelope_span"}
+    if set(rule) != wanted:
+        raise ValueError(f"{path}: want {', '.join(sorted(wanted))}")
+    return rule
+
+
+RULE = envelope_rule()
+HOLD_RATIO = RULE["envelope_hold"]
+MIN_TANK_VPP = RULE["envelope_floor"]
+GROW_RATIO = RULE["envelope_grow"]
+ENVELOPE_WINDOW = RULE["envelope_window"]
+ENVELOPE_SPAN = RULE["envelope_span"]
 
 
 class BadInput(Exception):

@@ -1,6 +1,7 @@
 * Macro under test: 50 ohm differential source, trim pins from vdig through 1 kohm, 100 fF loads
 .include ../../ip/hatrex.spice
 .include ../../trim/codes.spice
+.include envelope.spice
 
 vcc vcc 0 {vdd}
 
