@@ -1,3 +1,5 @@
+import concurrent.futures
+
 import pytest
 
 import regen_sweep
@@ -12,13 +14,6 @@ def test_divides_needs_a_held_envelope_above_the_kick():
     assert not regen_sweep.divides(0.0, 0.0)
 
 
-def test_trim_bits_lsb_first():
-    lines = regen_sweep.trim_lines(1).split("\n")
-    assert "vbit0 pin0 0 {vdig}" in lines and "vbit3 pin3 0 0" in lines
-    lines = regen_sweep.trim_lines(8).split("\n")
-    assert "vbit3 pin3 0 {vdig}" in lines and "vbit0 pin0 0 0" in lines
-
-
 def test_failed_simulation_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_netlist.spice"))
@@ -28,8 +23,28 @@ def test_failed_simulation_raises(tmp_path, monkeypatch):
 
 def test_bisection_finds_the_threshold(tmp_path, monkeypatch):
     monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: ain >= 0.237)
-    assert regen_sweep.least_input(tmp_path, 79e9, 8) == pytest.approx(0.25, abs=0.026)
-    monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: fin <= 83.3e9)
-    assert regen_sweep.edge(tmp_path, 79e9, 110e9, 0.4, 8, "upper") == pytest.approx(83.3e9, abs=0.5e9)
+    assert regen_sweep.least_input(tmp_path, 79e9, 8, "t") == pytest.approx(0.237, abs=0.02)
+    monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: ain >= 0.7)
+    assert regen_sweep.least_input(tmp_path, 79e9, 8, "t") is None
+
+
+def test_edges_on_both_sides(tmp_path, monkeypatch):
+    monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: 74.1e9 <= fin <= 83.3e9)
+    assert regen_sweep.edge(tmp_path, 79e9, 110e9, 0.4, 8, "upper") == pytest.approx(83.3e9, abs=1e9)
+    assert regen_sweep.edge(tmp_path, 79e9, 50e9, 0.4, 8, "lower") == pytest.approx(74.1e9, abs=1e9)
     monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: fin >= 74.1e9)
-    assert regen_sweep.edge(tmp_path, 79e9, 55e9, 0.4, 8, "lower") == pytest.approx(74.1e9, abs=0.5e9)
+    assert regen_sweep.edge(tmp_path, 79e9, 110e9, 0.4, 8, "upper") is None
+
+
+def test_band_starts_from_a_dividing_probe(tmp_path, monkeypatch):
+    # a band that misses 79 GHz is still found from the next probe, and its edges are not swapped
+    monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: 62e9 <= fin <= 75e9)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        lower, upper = regen_sweep.band(tmp_path, pool, 0.4, 0)
+    assert lower == pytest.approx(62e9, abs=1e9) and upper == pytest.approx(75e9, abs=1e9)
+
+
+def test_band_with_no_dividing_probe_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: False)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool, pytest.raises(regen_sweep.SweepError):
+        regen_sweep.band(tmp_path, pool, 0.4, 8)

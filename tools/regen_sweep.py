@@ -1,49 +1,42 @@
 #!/usr/bin/env python3
-"""Regen's band as a command bench: least input against frequency, or the band edges at one input.
+"""Regen's band as a command bench on the whole macro (benches/include/macro.spice), one corner a run.
 
-curve: least input (mVpp from 50 ohm) that divides, at each frequency and code, by bisection.
-centre: the lower and upper band edges at 400 mVpp and code 8, by bisection on frequency.
-Division is judged on regen's own envelope after the kick, as in tools/judge.py.
+band: band edges at 300 and 400 mVpp at codes 0, 8 and 15, then the least input at 79 GHz and at the band centre
+of code 8, all by bisection on regen's envelope after the kick (the rule of tools/judge.py).
 """
 import concurrent.futures
 import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import judge
-from bias_hint import bias_hint
 
-CURVE_FREQUENCIES_GHZ = [60, 65, 70, 75, 79, 83, 88, 94, 100]
-CURVE_CODES = [0, 8, 15]
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = ROOT / "benches" / "include" / "macro.spice"
+
+BAND_CODES = [0, 8, 15]
+BAND_AMPLITUDES = [0.3, 0.4]
+PROBE_GHZ = [79, 72, 86, 66, 92, 60, 100]
+LOWEST_GHZ = 50
+HIGHEST_GHZ = 110
+EDGE_STEPS = 5
+AMPLITUDE_TOP = 0.6
 AMPLITUDE_STEPS = 5
-AMPLITUDE_TOP = 0.8
-EDGE_STEPS = 6
-CENTRE_AMPLITUDE = 0.4
 END_NS = 2.5
 
 POINT = """
 .param fin={fin} ain={ain}
-vcc vcc 0 {{vdd}}
-vsrc_p src_p 0 dc 0 sin(0 {{ain/2}} {{fin}})
-vsrc_n src_n 0 dc 0 sin(0 {{-ain/2}} {{fin}})
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-{trim}
-xinbuf vcc 0 in_p in_n lo_p lo_n nbias inbuf
-xregen vcc 0 lo_p lo_n clk_p clk_n tank_p tank_n tank_ct ntrim nbias regen
-xspiral tank_p tank_n tank_ct 0 spiral
-xdiv vcc 0 clk_p clk_n div_p div_n nbias div2_fast
-xload vcc 0 div_p div_n q_p q_n load_p load_n nbias div2
-xbias vcc 0 trim0 trim1 trim2 trim3 ntrim nbias bias
-xdecouple vcc 0 cap_cmim w=40u l=40u
-ikick xregen.on xregen.op pulse(0 15u 10p 2p 2p 20p)
+.include {macro}
 .control
+alterparam code = {code}
+reset
 tran 0.25p {end}n
-let tank_d = v(tank_p) - v(tank_n)
+let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran early pp tank_d from={early_from}n to={early_to}n
-meas tran late pp tank_d from={late_from}n to={late_to}n
+meas tran late pp tank_d from={late_from}n to={end}n
 print early late
 .endc
 .end
@@ -54,12 +47,8 @@ class SweepError(Exception):
     pass
 
 
-def trim_lines(code):
-    lines = []
-    for bit in range(4):
-        level = "{vdig}" if code >> bit & 1 else "0"
-        lines += [f"vbit{bit} pin{bit} 0 {level}", f"rbit{bit} pin{bit} trim{bit} 1k"]
-    return "\n".join(lines)
+# ngspice runs at once; the bisections themselves run in threads that wait here
+RUNS = threading.BoundedSemaphore(int(os.environ.get("SWEEP_WORKERS", "2")))
 
 
 def divides(early, late):
@@ -67,13 +56,14 @@ def divides(early, late):
 
 
 def simulate(folder, name, fin, ain, code):
-    """True where regen divides at this input frequency (Hz), amplitude (Vpp from 50 ohm) and code."""
+    """True where the macro's regen divides at this input frequency (Hz), amplitude (Vpp from 50 ohm) and code."""
     window, span = judge.ENVELOPE_WINDOW * 1e9, judge.ENVELOPE_SPAN * 1e9
-    text = POINT.format(fin=fin, ain=ain, trim=trim_lines(code), end=END_NS,
-                        early_from=END_NS - span - window, early_to=END_NS - span, late_from=END_NS - window, late_to=END_NS)
+    text = POINT.format(fin=fin, ain=ain, code=code, macro=MACRO, end=END_NS, early_from=END_NS - span - window,
+                        early_to=END_NS - span, late_from=END_NS - window)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{bias_hint('')}\n{text}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    deck.write_text(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{text}")
+    with RUNS:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     values = dict(re.findall(r"(?m)^(early|late)\s*=\s*(\S+)", output))
@@ -93,53 +83,68 @@ def bisect(divides_at, inside, outside, steps):
     return inside, outside
 
 
-def least_input(folder, fin, code):
-    """Smallest dividing amplitude (Vpp), by bisection between 0 and AMPLITUDE_TOP; None if the top fails."""
-    tag = f"c{code}_f{fin / 1e9:g}"
-    if not simulate(folder, f"{tag}_top", fin, AMPLITUDE_TOP, code):
-        return None
-    inside, _ = bisect(lambda ain, step: simulate(folder, f"{tag}_{step}", fin, ain, code), AMPLITUDE_TOP, 0.0, AMPLITUDE_STEPS)
-    return inside
+def inside_frequency(folder, ain, code):
+    """The first probe frequency (Hz) that divides, nearest 79 GHz first, or None."""
+    for probe in PROBE_GHZ:
+        if simulate(folder, f"c{code}_a{ain * 1e3:g}_probe{probe}", probe * 1e9, ain, code):
+            return probe * 1e9
+    return None
 
 
 def edge(folder, inside, outside, ain, code, name):
-    """Band edge in Hz between a dividing frequency and one that does not, by bisection."""
+    """Band edge in Hz between a dividing frequency and one that does not, by bisection; None past the range."""
     if simulate(folder, f"{name}_outside", outside, ain, code):
         return None
     inside, outside = bisect(lambda fin, step: simulate(folder, f"{name}_{step}", fin, ain, code), inside, outside, EDGE_STEPS)
     return (inside + outside) / 2
 
 
+def band(folder, pool, ain, code):
+    """(lower, upper) band edges in Hz at one amplitude and code; a missing edge is None, no band at all raises."""
+    inside = inside_frequency(folder, ain, code)
+    if inside is None:
+        raise SweepError(f"code {code} divides no probe frequency at {ain * 1e3:g} mVpp")
+    tag = f"c{code}_a{ain * 1e3:g}"
+    lower = pool.submit(edge, folder, inside, LOWEST_GHZ * 1e9, ain, code, f"{tag}_lower")
+    upper = pool.submit(edge, folder, inside, HIGHEST_GHZ * 1e9, ain, code, f"{tag}_upper")
+    return lower.result(), upper.result()
+
+
+def least_input(folder, fin, code, tag):
+    """Smallest dividing amplitude (Vpp) by bisection below AMPLITUDE_TOP, or None if the top does not divide."""
+    if not simulate(folder, f"{tag}_top", fin, AMPLITUDE_TOP, code):
+        return None
+    inside, outside = bisect(lambda ain, step: simulate(folder, f"{tag}_{step}", fin, ain, code), AMPLITUDE_TOP, 0.0, AMPLITUDE_STEPS)
+    return (inside + outside) / 2
+
+
+def show(name, value, scale, unit):
+    print(f"{name} = {value / scale:.4g}" if value is not None else f"regen_sweep: {name} lies outside the searched {unit} range")
+
+
 def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    workers = int(os.environ.get("SWEEP_WORKERS", "4"))
-    frequencies = [float(word) for word in os.environ.get("SWEEP_FREQUENCIES_GHZ", "").split()] or CURVE_FREQUENCIES_GHZ
-    codes = [int(word) for word in os.environ.get("SWEEP_CODES", "").split()] or CURVE_CODES
-    mode = argv[0] if argv else ""
+    codes = [int(word) for word in os.environ.get("SWEEP_CODES", "").split()] or BAND_CODES
     try:
-        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            if mode == "curve":
-                jobs = {(code, f): pool.submit(least_input, folder, f * 1e9, code) for code in codes for f in frequencies}
-                rows = ["code,frequency_ghz,least_input_mvpp"]
-                for (code, f), job in jobs.items():
-                    found = job.result()
-                    rows.append(f"{code},{f:g}," + ("" if found is None else f"{1000 * found:g}"))
-                    if found is not None:
-                        print(f"least_mvpp_c{code}_f{f:g} = {1000 * found:g}")
-                (folder / "curve.csv").write_text("\n".join(rows) + "\n")
-            elif mode == "centre":
-                if not simulate(folder, "centre_check", 79e9, CENTRE_AMPLITUDE, 8):
-                    raise SweepError("code 8 does not divide 79 GHz at 400 mVpp, so the band has no known inside")
-                lower = pool.submit(edge, folder, 79e9, 55e9, CENTRE_AMPLITUDE, 8, "lower")
-                upper = pool.submit(edge, folder, 79e9, 110e9, CENTRE_AMPLITUDE, 8, "upper")
-                low, high = lower.result(), upper.result()
-                if low is None or high is None:
-                    raise SweepError("the band at 400 mVpp reaches past the searched range (55 to 110 GHz)")
-                print(f"lower_ghz = {low / 1e9:.4g}")
-                print(f"upper_ghz = {high / 1e9:.4g}")
-                print(f"centre_ghz = {(low + high) / 2e9:.4g}")
-            else:
-                raise SweepError("usage: regen_sweep.py curve|centre")
+        if argv != ["band"]:
+            raise SweepError("usage: regen_sweep.py band")
+        with concurrent.futures.ThreadPoolExecutor(32) as pool:
+            jobs = {(code, ain): pool.submit(band, folder, pool, ain, code) for code in codes for ain in BAND_AMPLITUDES}
+            at_79 = pool.submit(least_input, folder, 79e9, 8, "least_f79")
+            centre = None
+            for (code, ain), job in jobs.items():
+                lower, upper = job.result()
+                tag = f"c{code}_a{ain * 1e3:g}"
+                show(f"lower_ghz_{tag}", lower, 1e9, "frequency")
+                show(f"upper_ghz_{tag}", upper, 1e9, "frequency")
+                if lower is not None and upper is not None:
+                    print(f"centre_ghz_{tag} = {(lower + upper) / 2e9:.4g}")
+                    if code == 8 and ain == 0.4:
+                        centre = (lower + upper) / 2
+            at_centre = pool.submit(least_input, folder, centre, 8, "least_centre") if centre else None
+            show("least_mvpp_f79", at_79.result(), 1e-3, "amplitude")
+            if at_centre is not None:
+                show("least_mvpp_centre", at_centre.result(), 1e-3, "amplitude")
     except (SweepError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         sys.exit(f"regen_sweep: {error}")
 
