@@ -2,27 +2,25 @@
 .subckt div2 vcc vss clk_p clk_n q_p q_n out_p out_n nbias
 
 * master latch, transparent while clk_p is high
-* The latch HBTs run with self-heating off and a fixed 5 K rise, their average dissipation times the
-* kit's thermal resistance, because the thermal node of the off device stalls ngspice's operating point at -40 C.
-xrmp vcc mas_p vss rppd w=2u l=0.83u b=0                  $ 143 ohm, 3 ohm over mas_n so the loop starts on one side
-xrmn vcc mas_n vss rppd w=2u l=0.81u b=0                  $ 140 ohm, 0.28 V swing at 2 mA
-xqmd1 mas_n q_n mas_data vss npn13G2 Nx=1 selft=0 dtemp=5                 $ 2 mA an emitter, 20 GHz needs no more
-xqmd2 mas_p q_p mas_data vss npn13G2 Nx=1 selft=0 dtemp=5
-xqmh1 mas_n mas_p mas_hold vss npn13G2 Nx=1 selft=0 dtemp=5
-xqmh2 mas_p mas_n mas_hold vss npn13G2 Nx=1 selft=0 dtemp=5
-xqmc1 mas_data clk_p mas_tail vss npn13G2 Nx=1 selft=0 dtemp=5
-xqmc2 mas_hold clk_n mas_tail vss npn13G2 Nx=1 selft=0 dtemp=5
+xrmp vcc mas_p vss rppd w=2u l=0.81u b=0                  $ 140 ohm, 0.28 V swing at 2 mA
+xrmn vcc mas_n vss rppd w=2u l=0.81u b=0
+xqmd1 mas_n q_n mas_data vss npn13G2 Nx=1                 $ 2 mA an emitter, 20 GHz needs no more
+xqmd2 mas_p q_p mas_data vss npn13G2 Nx=1
+xqmh1 mas_n mas_p mas_hold vss npn13G2 Nx=1
+xqmh2 mas_p mas_n mas_hold vss npn13G2 Nx=1
+xqmc1 mas_data clk_p mas_tail vss npn13G2 Nx=1
+xqmc2 mas_hold clk_n mas_tail vss npn13G2 Nx=1
 xmmt mas_tail nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u   $ 4 units, 2 mA
 
 * slave latch, transparent while clk_n is high
 xrsp vcc q_p vss rppd w=2u l=0.81u b=0                    $ 140 ohm, 0.28 V swing at 2 mA
 xrsn vcc q_n vss rppd w=2u l=0.81u b=0
-xqsd1 q_n mas_p sla_data vss npn13G2 Nx=1 selft=0 dtemp=5
-xqsd2 q_p mas_n sla_data vss npn13G2 Nx=1 selft=0 dtemp=5
-xqsh1 q_n q_p sla_hold vss npn13G2 Nx=1 selft=0 dtemp=5
-xqsh2 q_p q_n sla_hold vss npn13G2 Nx=1 selft=0 dtemp=5
-xqsc1 sla_data clk_n sla_tail vss npn13G2 Nx=1 selft=0 dtemp=5
-xqsc2 sla_hold clk_p sla_tail vss npn13G2 Nx=1 selft=0 dtemp=5
+xqsd1 q_n mas_p sla_data vss npn13G2 Nx=1
+xqsd2 q_p mas_n sla_data vss npn13G2 Nx=1
+xqsh1 q_n q_p sla_hold vss npn13G2 Nx=1
+xqsh2 q_p q_n sla_hold vss npn13G2 Nx=1
+xqsc1 sla_data clk_n sla_tail vss npn13G2 Nx=1
+xqsc2 sla_hold clk_p sla_tail vss npn13G2 Nx=1
 xmst sla_tail nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u   $ 4 units, 2 mA
 
 * output followers
