@@ -3,10 +3,23 @@
 NETLISTS := $(wildcard ip/*.spice)
 PORTS := vcc 0 in_p in_n out_p out_n trim0 trim1 trim2 trim3
 CORNERS := typical,slow_cold,slow_hot,fast_cold
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+LAYOUTS := build/gds/div2_fast.gds
 
-.PHONY: all generated divide test unit signoff pending regen-sweep clean
+.PHONY: all generated divide test unit signoff pending regen-sweep crossed pictures clean
 
-all: benches/include/vce.inc
+all: benches/include/vce.inc $(LAYOUTS)
+
+# drawn core, from the klayout.db scripts
+build/gds/%.gds: layout/%.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	mkdir -p build/gds
+	$(KLAYOUT) $< $@
+
+# layout pictures for doc/
+pictures:
+	mkdir -p build/gds
+	$(KLAYOUT) layout/div2_fast.py build/gds/div2_fast.gds doc/div2_fast_layout.png
 
 # generated: every HBT's Vce in the divide bench
 benches/include/vce.inc: tools/vce_measures.py $(NETLISTS)
@@ -41,6 +54,12 @@ regen-sweep: all
 	signoff sim sweeps/regen.toml centre --corner $(CORNERS)
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --no-cache-dir matplotlib
 	python3 tools/sweep_report.py build/signoff/regen-sweep.sim.curve build/signoff/regen-sweep.sim.centre doc/regen_sweep.md doc/regen_sweep.png
+
+# crossed corners, once outside CI: each block's shortest bench
+crossed: all
+	signoff sim sweeps/crossed.toml divide --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml toggle --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml startup --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
 
 clean:
 	rm -rf build
