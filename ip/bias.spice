@@ -1,29 +1,27 @@
-* Hatrex bias cell with PTAT core, temperature-flat nbias and 4-bit trim DAC on ntrim
+* Hatrex bias cell with PTAT core, temperature-flat nbias, T-squared ngain and varactor well drivers
 
-.subckt bias vcc vss trim0 trim1 trim2 trim3 ntrim nbias
+.subckt bias vcc vss trim0 trim1 trim2 trim3 tune0 tune1 tune2 tune3 ngain nbias
 
 * PTAT core, pMOS unit 5u/1u at 10 uA
-* Self-heating is off on the core HBTs. Their few microwatts warm them by millikelvins, and the kit's thermal
-* node at microampere currents only makes ngspice's operating point harder to find.
 xp_core_a core_a ptat_gate vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; 2 units, 20 uA a branch
 xp_core_b core_b ptat_gate vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; matches xp_core_a
-xq_core_a1 core_a core_a vss vss npn13G2 Nx=1 selft=0 ; eight separate devices, since each draws its own 10% area mismatch
-xq_core_a2 core_a core_a vss vss npn13G2 Nx=1 selft=0
-xq_core_a3 core_a core_a vss vss npn13G2 Nx=1 selft=0
-xq_core_a4 core_a core_a vss vss npn13G2 Nx=1 selft=0
-xq_core_a5 core_a core_a vss vss npn13G2 Nx=1 selft=0
-xq_core_a6 core_a core_a vss vss npn13G2 Nx=1 selft=0
-xq_core_a7 core_a core_a vss vss npn13G2 Nx=1 selft=0
-xq_core_a8 core_a core_a vss vss npn13G2 Nx=1 selft=0
+xq_core_a1 core_a core_a vss vss npn13G2 Nx=1 ; eight separate devices, since each draws its own 10% area mismatch
+xq_core_a2 core_a core_a vss vss npn13G2 Nx=1
+xq_core_a3 core_a core_a vss vss npn13G2 Nx=1
+xq_core_a4 core_a core_a vss vss npn13G2 Nx=1
+xq_core_a5 core_a core_a vss vss npn13G2 Nx=1
+xq_core_a6 core_a core_a vss vss npn13G2 Nx=1
+xq_core_a7 core_a core_a vss vss npn13G2 Nx=1
+xq_core_a8 core_a core_a vss vss npn13G2 Nx=1
 xr_core core_b core_e vss rppd w=2u l=20.7u b=0 ; dVbe/R sets 20 uA at 27 C
-xq_core_b1 core_e core_e vss vss npn13G2 Nx=8 selft=0 ; 64 emitters against 8 gives dVbe near 54 mV
-xq_core_b2 core_e core_e vss vss npn13G2 Nx=8 selft=0
-xq_core_b3 core_e core_e vss vss npn13G2 Nx=8 selft=0
-xq_core_b4 core_e core_e vss vss npn13G2 Nx=8 selft=0
-xq_core_b5 core_e core_e vss vss npn13G2 Nx=8 selft=0
-xq_core_b6 core_e core_e vss vss npn13G2 Nx=8 selft=0
-xq_core_b7 core_e core_e vss vss npn13G2 Nx=8 selft=0
-xq_core_b8 core_e core_e vss vss npn13G2 Nx=8 selft=0
+xq_core_b1 core_e core_e vss vss npn13G2 Nx=8 ; 64 emitters against 8 gives dVbe near 54 mV
+xq_core_b2 core_e core_e vss vss npn13G2 Nx=8
+xq_core_b3 core_e core_e vss vss npn13G2 Nx=8
+xq_core_b4 core_e core_e vss vss npn13G2 Nx=8
+xq_core_b5 core_e core_e vss vss npn13G2 Nx=8
+xq_core_b6 core_e core_e vss vss npn13G2 Nx=8
+xq_core_b7 core_e core_e vss vss npn13G2 Nx=8
+xq_core_b8 core_e core_e vss vss npn13G2 Nx=8
 
 * core amplifier
 xp_amp1_tail amp1_tail ptat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit, 10 uA
@@ -54,52 +52,68 @@ xn_nbias nbias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=1
 xc_nbias nbias vss cap_cmim w=58u l=58u ; about 5 pF line decoupling
 xc_nbias_wire nbias vss cparasitic c=20f ; line across the macro
 
-* DAC cascode bias
+* ngain, PTAT plus a clipped PTAT-minus-CTAT surplus
+* The surplus is zero below about -20 C, so the 37 direct units alone set the -40 C ratio, and the 13:11 sink
+* and source ratios with the 4:1 output mirror set the 125 C ratio. Retune them in that order.
+xp_gain_ptat ngain ptat_gate vcc vcc sg13_hv_pmos w=185u l=1u ng=37 ad=35.9p as=35.9p pd=204u ps=204u ; 37 PTAT units
+xp_gain_ptat_ref gain_ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; 2 PTAT units
+xn_gain_ptat_diode gain_ptat_sink gain_ptat_sink vss vss sg13_hv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.4u ; 2 sink units of 10 uA
+xn_gain_ptat gain_ptat_high gain_ptat_sink vss vss sg13_hv_nmos w=26u l=2u ng=13 ad=5.24p as=5.24p pd=33.3u ps=33.3u ; 13 PTAT units
+xp_gain_ctat gain_diff ctat_gate vcc vcc sg13_hv_pmos w=55u l=1u ng=11 ad=11.2p as=11.2p pd=64.5u ps=64.5u ; 11 CTAT units
+xp_gain_diff_diode gain_diff gain_diff vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit, takes only the surplus
+xp_gain_diff ngain gain_diff vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.2u ; 4 units
+xn_ngain ngain ngain vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; unit sink as diode, 0.5 mA at 27 C
+xc_ngain ngain vss cap_cmim w=58u l=58u ; about 5 pF line decoupling
+xc_ngain_wire ngain vss cparasitic c=20f ; line to the regen tails
+
+* surplus enable
+* The surplus is held off until both amplifier loops run and the core has settled. While the CTAT branch is
+* still off, 13 PTAT units against none would lift ngain to about four times its value at power-up.
+xn_gain_enable_ctat gain_ptat_mid start_sense_ctat gain_ptat_high vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u ; off until the CTAT branch runs
+xn_gain_enable gain_diff gain_enable gain_ptat_mid vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u ; ramps on with gain_enable
+xp_gain_enable gain_enable ptat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit
+xn_gain_enable_pull gain_enable vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-down, about 1 uA
+xc_gain_enable gain_enable vss cap_cmim w=36.5u l=36.5u ; 2 pF, about 0.3 us to reach the switch threshold
+
+* well driver cascode bias
 xp_cascode cascode_gate ptat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 10 uA
 xn_cascode_ref cascode_gate cascode_gate cascode_foot vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; cascode density, 2.5 uA/um
-xr_cascode cascode_foot vss vss rppd w=1u l=134u b=0 ; 0.35 V foot, sets the DAC sink drains
+xr_cascode cascode_foot vss vss rppd w=1u l=134u b=0 ; 34 kohm, 0.35 V foot, switch drains stay below 1 V
 
-* DAC reference, cascoded so it sees the sink drain voltage
-xp_dac_ref ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; 20 uA
-xn_dac_ref_cascode ptat_sink cascode_gate dac_ref_low vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u ; 8 cascode units
-xn_dac_ref dac_ref_low ptat_sink vss vss sg13_hv_nmos w=32u l=2u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u ; 8 DAC units of 2.5 uA, wide so a 0.35 V drain keeps them saturated
+* well drivers
+* Each bit is inverted once in its drive stage, so a high pin leaves its well at vcc (least capacitance) and a low
+* pin pulls it to vss. The well loads scale with their varactor groups for about 100 ns of settling each.
+xn_well0_switch well0_mid trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; thin oxide, 1.2 V gate
+xn_well0_cascode well0_drive cascode_gate well0_mid vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds well0_mid below 1 V
+xr_well0_drive vcc well0_drive vss rppd w=0.5u l=400u b=0 ; 203 kohm, 16 uA with the bit high
+xn_well0_pull tune0 well0_drive vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; well within 70 mV of vss
+xr_tune0 vcc tune0 vss rppd w=0.5u l=200u b=0 ; 102 kohm for 1 varactor unit
 
-* DAC fixed half, 16 units
-xn_dac_base dac_base_low ptat_sink vss vss sg13_hv_nmos w=64u l=2u ng=16 ad=12.2p as=13.4p pd=70.1u ps=78.7u ; 16 units
-xn_dac_base_cascode sum_gate cascode_gate dac_base_low vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u ; 16 cascode units
+xn_well1_switch well1_mid trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; thin oxide, 1.2 V gate
+xn_well1_cascode well1_drive cascode_gate well1_mid vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds well1_mid below 1 V
+xr_well1_drive vcc well1_drive vss rppd w=0.5u l=400u b=0 ; 203 kohm, 16 uA with the bit high
+xn_well1_pull tune1 well1_drive vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; well within 70 mV of vss
+xr_tune1 vcc tune1 vss rppd w=0.5u l=200u b=0 ; 102 kohm for 2 varactor units
 
-* DAC bit 0, 2 units
-xn_dac0 dac0_low ptat_sink vss vss sg13_hv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u ; 2 units
-xn_dac0_switch dac0_mid trim0 dac0_low vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; thin oxide, the cascode keeps its drain below 1 V
-xn_dac0_cascode sum_gate cascode_gate dac0_mid vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2 cascode units
+xn_well2_switch well2_mid trim2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; thin oxide, 1.2 V gate
+xn_well2_cascode well2_drive cascode_gate well2_mid vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds well2_mid below 1 V
+xr_well2_drive vcc well2_drive vss rppd w=0.5u l=400u b=0 ; 203 kohm, 16 uA with the bit high
+xn_well2_pull tune2 well2_drive vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; well within 70 mV of vss
+xr_tune2 vcc tune2 vss rppd w=0.5u l=200u b=0 ; 102 kohm for 4 varactor units
 
-* DAC bit 1, 4 units
-xn_dac1 dac1_low ptat_sink vss vss sg13_hv_nmos w=16u l=2u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u ; 4 units
-xn_dac1_switch dac1_mid trim1 dac1_low vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x bit 0
-xn_dac1_cascode sum_gate cascode_gate dac1_mid vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 4 cascode units
-
-* DAC bit 2, 8 units
-xn_dac2 dac2_low ptat_sink vss vss sg13_hv_nmos w=32u l=2u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u ; 8 units
-xn_dac2_switch dac2_mid trim2 dac2_low vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 4x bit 0
-xn_dac2_cascode sum_gate cascode_gate dac2_mid vss sg13_hv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u ; 8 cascode units
-
-* DAC bit 3, 16 units
-xn_dac3 dac3_low ptat_sink vss vss sg13_hv_nmos w=64u l=2u ng=16 ad=12.2p as=13.4p pd=70.1u ps=78.7u ; 16 units
-xn_dac3_switch dac3_mid trim3 dac3_low vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u ; 8x bit 0
-xn_dac3_cascode sum_gate cascode_gate dac3_mid vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u ; 16 cascode units
-
-* ntrim output mirror
-xp_sum sum_gate sum_gate vcc vcc sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u ; 80 uA at code 8, long for low output conductance
-xp_ntrim ntrim sum_gate vcc vcc sg13_hv_pmos w=240u l=2u ng=24 ad=45.6p as=48.6p pd=249u ps=270u ; 24:4 gives 0.5 mA at code 8
-xn_ntrim ntrim ntrim vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; unit sink as diode
-xc_ntrim ntrim vss cap_cmim w=58u l=58u ; about 5 pF line decoupling
-xc_ntrim_wire ntrim vss cparasitic c=20f ; line to the regen tails
+xn_well3_switch well3_mid trim3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; thin oxide, 1.2 V gate
+xn_well3_cascode well3_drive cascode_gate well3_mid vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds well3_mid below 1 V
+xr_well3_drive vcc well3_drive vss rppd w=0.5u l=400u b=0 ; 203 kohm, 16 uA with the bit high
+xn_well3_pull tune3 well3_drive vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.7u ps=4.7u ; well within 70 mV of vss
+xr_tune3 vcc tune3 vss rppd w=0.5u l=100u b=0 ; 51 kohm for 8 varactor units
 
 * start-up
 xp_start_sense start_sense ptat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit, 10 uA once the core runs
 xn_start_pull start_sense vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-down, about 1 uA
+xp_start_sense_ctat start_sense_ctat ctat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit, 10 uA once the CTAT branch runs
+xn_start_pull_ctat start_sense_ctat vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-down, about 1 uA
 xp_start_drop start_supply start_supply vcc vcc sg13_hv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; holds the kicks off until vcc can also run the core
-xp_start_kick1 amp1_out start_sense start_supply vcc sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges amp1_out while the core is off
-xp_start_kick2 amp2_out start_sense start_supply vcc sg13_hv_pmos w=2u l=5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; charges amp2_out, its capacitor is larger
+xp_start_kick1 amp1_out start_sense start_supply vcc sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; charges amp1_out while the core is off, weak to limit the PTAT overshoot
+xp_start_kick2 amp2_out start_sense_ctat start_supply vcc sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u ; charges amp2_out until the CTAT branch runs
 
 .ends bias

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Stability of regen, run as a command bench: the TIA's phase margin, and the output with no input after a kick.
+"""Stability as a command bench: the bias cell's amplifier loops, regen's TIA loop, and regen with no input.
 
-Phase margin is found by Tian's method.
-The feedback resistors are cut at the TIA bases in a copy of the simulated netlist. A differential voltage source
-goes in series at the cut and a differential current source into the bases, and two .ac runs give the loop gain
+Phase margins are found by Tian's method. Each loop is cut in a copy of the simulated netlist, a voltage source goes
+in series at the cut and a current source into its driven side, and two .ac runs give the loop gain
 T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), run 1 with the voltage source and run 2 with the current source.
+The TIA loop is cut differentially at its feedback resistors, and each bias loop at the gate of its driver.
 """
 import cmath
 import math
@@ -18,6 +18,9 @@ from bias_hint import bias_hint
 
 CUTS = {"xrfp": ("tp", "op", "cut_p"), "xrfn": ("tn", "on", "cut_n")}
 
+# bias loop, the device whose gate is cut, and the amplifier output that drives it
+BIAS_LOOPS = {"core": ("xn_amp1_drive", "amp1_out"), "ctat": ("xn_amp2_drive", "amp2_out")}
+
 BENCH = """
 vcc vcc 0 {vdd}
 vbit0 trim0 0 {vdig}
@@ -27,10 +30,10 @@ vbit3 trim3 0 0
 rin_p in_p 0 50
 rin_n in_n 0 50
 xinbuf vcc 0 in_p in_n lo_p lo_n nbias inbuf
-xregen vcc 0 lo_p lo_n clk_p clk_n tank_p tank_n tank_ct ntrim nbias regen
+xregen vcc 0 lo_p lo_n clk_p clk_n tank_p tank_n tank_ct tune0 tune1 tune2 tune3 ngain nbias regen
 xspiral tank_p tank_n tank_ct 0 spiral
 xdiv vcc 0 clk_p clk_n div_p div_n nbias div2_fast
-xbias vcc 0 trim0 trim1 trim2 trim3 ntrim nbias bias
+xbias vcc 0 trim0 trim1 trim2 trim3 tune0 tune1 tune2 tune3 ngain nbias bias
 
 * Tian's two injections at the cut
 .param u=1
@@ -51,6 +54,46 @@ ac dec 20 1e8 1e12
 let vdiff = (v(xregen.op) - v(xregen.on))/2
 let idiff = (i(vinj_p) - i(vinj_n))/2
 wrdata tian2.txt vdiff idiff
+.endc
+.end
+"""
+
+
+BIAS_BENCH = """
+vcc vcc 0 {{vdd}}
+vpin pin 0 {{vdig}}
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 pin 1k
+xbias vcc 0 trim0 trim1 trim2 trim3 tune0 tune1 tune2 tune3 ngain nbias bias
+
+* well loads and the macro's sink gates
+ctune0 tune0 0 50f
+ctune1 tune1 0 100f
+ctune2 tune2 0 200f
+ctune3 tune3 0 400f
+vtails tails 0 1.5
+xload_nbias tails nbias 0 0 sg13_hv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=646u ps=656u
+xload_ngain tails ngain 0 0 sg13_hv_nmos w=300u l=0.5u ng=60 ad=57p as=58.5p pd=323u ps=333u
+
+* Tian's two injections at the cut
+.param u=1
+vinj xbias.{driver} xbias.{driver}_cut dc 0 ac {{u}}
+iinj 0 xbias.{driver} dc 0 ac {{1-u}}
+
+.control
+set wr_singlescale
+ac dec 20 1 1e10
+let vprobe = v(xbias.{driver})
+let iprobe = i(vinj)
+wrdata {loop}1.txt vprobe iprobe
+alterparam u = 0
+reset
+ac dec 20 1 1e10
+let vprobe = v(xbias.{driver})
+let iprobe = i(vinj)
+wrdata {loop}2.txt vprobe iprobe
 .endc
 .end
 """
@@ -109,6 +152,34 @@ def cut(netlist):
     if found != set(CUTS):
         raise BadInput(f"regen's feedback resistors {', '.join(sorted(set(CUTS) - found))} were not found")
     return netlist.replace(body[0], mended)
+
+
+def cut_bias(netlist, loop):
+    """The netlist with the gate of the bias loop's driver moved from the amplifier output to a cut node."""
+    device, driver = BIAS_LOOPS[loop]
+    body = re.search(r"(?ims)^\.subckt\s+bias\b.*?^\.ends\b", netlist)
+    if not body:
+        raise BadInput("the netlist has no subcircuit bias")
+    lines = body[0].splitlines()
+    hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(hits) != 1:
+        raise BadInput(f"bias has {len(hits)} devices named {device}")
+    words = lines[hits[0]].split()
+    if len(words) < 6 or words[2].lower() != driver:
+        raise BadInput(f"{device} is not gated by {driver}")
+    words[2] = f"{driver}_cut"
+    lines[hits[0]] = " ".join(words)
+    return netlist.replace(body[0], "\n".join(lines))
+
+
+def least(margins):
+    """(name, margin) of the loop with the least phase margin. A loop without a margin fails the whole check."""
+    if not margins:
+        raise BadInput("no loop margins")
+    for name, value in margins.items():
+        if value is None or math.isnan(value):
+            raise BadInput(f"the {name} loop has no phase margin")
+    return min(margins.items(), key=lambda item: item[1])
 
 
 def read(path):
@@ -171,10 +242,41 @@ def simulate(folder, name, text):
     return done.stdout
 
 
+def bias_loop(name, gains):
+    """(phase margin, loop gain at the lowest frequency) of one bias loop. A loop whose gain never reaches 1 is
+    taken as a failure here, because it means that the core sat in its zero-current state."""
+    low_gain = abs(gains[0][1])
+    if low_gain <= 1:
+        raise BadInput(f"the bias {name} loop has a gain of {low_gain:.3g} at {gains[0][0]:.3g} Hz")
+    return margin(gains)[0], low_gain
+
+
+def bias_margins(folder, netlist):
+    """Each bias loop's (phase margin, low-frequency loop gain) from its own pair of .ac runs."""
+    margins = {}
+    for loop, (_, driver) in BIAS_LOOPS.items():
+        for run in (1, 2):
+            (folder / f"{loop}{run}.txt").unlink(missing_ok=True)
+        bench = BIAS_BENCH.format(driver=driver, loop=loop)
+        simulate(folder, f"bias_{loop}_loop", f"{cut_bias(netlist, loop)}\n{bias_hint('')}\n{bench}")
+        margins[loop] = bias_loop(loop, loop_gain(read(folder / f"{loop}1.txt"), read(folder / f"{loop}2.txt")))
+    return margins
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        bias = bias_margins(folder, netlist)
+        worst = least({loop: value for loop, (value, _) in bias.items()})
+    except (BadInput, OSError, KeyError) as error:
+        sys.exit(f"stability: {error}")
+    for loop, (value, low_gain) in bias.items():
+        print(f"bias_{loop}_loop_gain_db = {20 * math.log10(low_gain):.4g}")
+        print(f"bias_{loop}_phase_margin_deg = {value:.4g}")
+    print(f"bias_phase_margin_deg = {worst[1]:.4g}")
+
+    try:
         simulate(folder, "tia_loop", f"{cut(netlist)}\n{bias_hint('')}\n{BENCH}")
         gains = loop_gain(read(folder / "tian1.txt"), read(folder / "tian2.txt"))
         top = Path(__file__).resolve().parents[1] / "ip" / "hatrex.spice"
@@ -183,7 +285,7 @@ def main():
         pins = re.findall(r"(?m)^pin_swing_mvpp\s*=\s*(\S+)", printed)
         if len(idle) != 1 or len(pins) != 1:
             raise BadInput("the no-input run did not print its swings")
-    except (BadInput, OSError, KeyError) as error:
+    except (BadInput, OSError) as error:
         sys.exit(f"stability: {error}")
     print(f"idle_swing_mvpp = {float(idle[0]):.4g}")
     print(f"pin_swing_mvpp = {float(pins[0]):.4g}")
