@@ -144,7 +144,7 @@ def test_bias_cut_fits_the_cell():
     for loop, (_, driver) in stability.BIAS_LOOPS.items():
         assert f"{driver}_cut" in stability.cut_bias(cell, loop)
         bench = stability.BIAS_BENCH.format(driver=driver, loop=loop)
-        assert f"vinj xbias.{driver} xbias.{driver}_cut" in bench and "{vdd}" in bench
+        assert f"vinj xdut.xbias.{driver} xdut.xbias.{driver}_cut" in bench and "macro.spice" in bench
 
 
 def slow_poles(low_gain, first, second):
@@ -168,3 +168,21 @@ def test_bias_loop_without_gain_fails():
         stability.bias_loop("core", slow_poles(0.5, 1e4, 2e6))
     with pytest.raises(stability.BadInput):
         stability.bias_loop("ctat", slow_poles(1e-6, 1e4, 2e6))
+
+
+def test_idle_reads_both_swings_from_the_plain_deck(tmp_path, monkeypatch):
+    decks = []
+
+    def simulate(folder, name, text):
+        decks.append(text)
+        return "idle_swing_mvpp = 0.25\npin_swing_mvpp = 7.5\n"
+
+    monkeypatch.setattr(stability, "simulate", simulate)
+    assert stability.idle(tmp_path, "* netlist") == (0.25, 7.5)
+    assert "include/macro.spice" in decks[0] and "Hatrex no-input bench" not in decks[0]
+
+
+def test_idle_without_its_swings_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(stability, "simulate", lambda folder, name, text: "idle_swing_mvpp = 0.25\n")
+    with pytest.raises(stability.BadInput):
+        stability.idle(tmp_path, "* netlist")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stability as a command bench: the bias cell's amplifier loops, regen's TIA loop, and regen with no input.
+"""Stability as a command bench: the no-input deck benches/stability.sp, the bias cell's amplifier loops and regen's TIA loop.
 
 Phase margins are found by Tian's method. Each loop is cut in a copy of the simulated netlist, a voltage source goes
 in series at the cut and a current source into its driven side, and two .ac runs give the loop gain
@@ -14,116 +14,64 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bias_hint import bias_hint
 
 CUTS = {"xrfp": ("tp", "op", "cut_p"), "xrfn": ("tn", "on", "cut_n")}
 
 # bias loop, the device whose gate is cut, and the amplifier output that drives it
 BIAS_LOOPS = {"core": ("xn_amp1_drive", "amp1_out"), "ctat": ("xn_amp2_drive", "amp2_out")}
 
-BENCH = """
-vcc vcc 0 {vdd}
-vbit0 trim0 0 {vdig}
-vbit1 trim1 0 {vdig}
-vbit2 trim2 0 {vdig}
-vbit3 trim3 0 0
-rin_p in_p 0 50
-rin_n in_n 0 50
-xinbuf vcc 0 in_p in_n lo_p lo_n nbias inbuf
-xregen vcc 0 lo_p lo_n clk_p clk_n tank_p tank_n tank_ct tune0 tune1 tune2 tune3 ngain nbias regen
-xspiral tank_p tank_n tank_ct 0 spiral
-xdiv vcc 0 clk_p clk_n div_p div_n nbias div2_fast
-xbias vcc 0 trim0 trim1 trim2 trim3 tune0 tune1 tune2 tune3 ngain nbias bias
+ROOT = Path(__file__).resolve().parents[1]
+MACRO = ROOT / "benches" / "include" / "macro.spice"
+IDLE_DECK = ROOT / "benches" / "stability.sp"
 
+# the macro with no input, so that the quad sits balanced and every bias line at its operating point
+QUIET = f"""
+.param fin=79e9 ain=0
+.include {MACRO}
+"""
+
+TIA_BENCH = QUIET + """
 * Tian's two injections at the cut
 .param u=1
-vinj_p xregen.op xregen.cut_p dc 0 ac {u}
-vinj_n xregen.on xregen.cut_n dc 0 ac {-u}
-iinj_p 0 xregen.op dc 0 ac {1-u}
-iinj_n 0 xregen.on dc 0 ac {u-1}
+vinj_p xdut.xregen.op xdut.xregen.cut_p dc 0 ac {u}
+vinj_n xdut.xregen.on xdut.xregen.cut_n dc 0 ac {-u}
+iinj_p 0 xdut.xregen.op dc 0 ac {1-u}
+iinj_n 0 xdut.xregen.on dc 0 ac {u-1}
 
 .control
 set wr_singlescale
 ac dec 20 1e8 1e12
-let vdiff = (v(xregen.op) - v(xregen.on))/2
+let vdiff = (v(xdut.xregen.op) - v(xdut.xregen.on))/2
 let idiff = (i(vinj_p) - i(vinj_n))/2
 wrdata tian1.txt vdiff idiff
 alterparam u = 0
 reset
 ac dec 20 1e8 1e12
-let vdiff = (v(xregen.op) - v(xregen.on))/2
+let vdiff = (v(xdut.xregen.op) - v(xdut.xregen.on))/2
 let idiff = (i(vinj_p) - i(vinj_n))/2
 wrdata tian2.txt vdiff idiff
 .endc
 .end
 """
 
-
-BIAS_BENCH = """
-vcc vcc 0 {{vdd}}
-vpin pin 0 {{vdig}}
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 pin 1k
-xbias vcc 0 trim0 trim1 trim2 trim3 tune0 tune1 tune2 tune3 ngain nbias bias
-
-* well loads and the macro's sink gates
-ctune0 tune0 0 50f
-ctune1 tune1 0 100f
-ctune2 tune2 0 200f
-ctune3 tune3 0 400f
-vtails tails 0 1.5
-xload_nbias tails nbias 0 0 sg13_hv_nmos w=600u l=0.5u ng=120 ad=114p as=116p pd=646u ps=656u
-xload_ngain tails ngain 0 0 sg13_hv_nmos w=300u l=0.5u ng=60 ad=57p as=58.5p pd=323u ps=333u
-
+BIAS_BENCH = QUIET.replace("{", "{{").replace("}", "}}") + """
 * Tian's two injections at the cut
 .param u=1
-vinj xbias.{driver} xbias.{driver}_cut dc 0 ac {{u}}
-iinj 0 xbias.{driver} dc 0 ac {{1-u}}
+vinj xdut.xbias.{driver} xdut.xbias.{driver}_cut dc 0 ac {{u}}
+iinj 0 xdut.xbias.{driver} dc 0 ac {{1-u}}
 
 .control
 set wr_singlescale
 ac dec 20 1 1e10
-let vprobe = v(xbias.{driver})
+let vprobe = v(xdut.xbias.{driver})
 let iprobe = i(vinj)
 wrdata {loop}1.txt vprobe iprobe
 alterparam u = 0
 reset
 ac dec 20 1 1e10
-let vprobe = v(xbias.{driver})
+let vprobe = v(xdut.xbias.{driver})
 let iprobe = i(vinj)
 wrdata {loop}2.txt vprobe iprobe
-.endc
-.end
-"""
-
-
-IDLE = """
-.include {top}
-vcc vcc 0 {{vdd}}
-vbit0 trim0 0 {{vdig}}
-vbit1 trim1 0 {{vdig}}
-vbit2 trim2 0 {{vdig}}
-vbit3 trim3 0 {{vdig}}
-rin_p in_p 0 50
-rin_n in_n 0 50
-xdut vcc 0 in_p in_n out_p out_n trim0 trim1 trim2 trim3 hatrex
-cload_p out_p 0 100f
-cload_n out_n 0 100f
-ikick xdut.xregen.on xdut.xregen.op pulse(0 15u 10p 2p 2p 20p)
-
-.control
-tran 0.25p 3n
-* regen's own loop output, and its output pins, where the first divider's free-running clock pair kicks back
-let idle_d = v(xdut.xregen.fb_p) - v(xdut.xregen.fb_n)
-meas tran idle pp idle_d from=2.5n to=3n
-let idle_swing_mvpp = 1000*idle
-print idle_swing_mvpp
-let pins_d = v(xdut.clk1_p) - v(xdut.clk1_n)
-meas tran pins pp pins_d from=2.5n to=3n
-let pin_swing_mvpp = 1000*pins
-print pin_swing_mvpp
 .endc
 .end
 """
@@ -258,15 +206,27 @@ def bias_margins(folder, netlist):
         for run in (1, 2):
             (folder / f"{loop}{run}.txt").unlink(missing_ok=True)
         bench = BIAS_BENCH.format(driver=driver, loop=loop)
-        simulate(folder, f"bias_{loop}_loop", f"{cut_bias(netlist, loop)}\n{bias_hint('')}\n{bench}")
+        simulate(folder, f"bias_{loop}_loop", f"{cut_bias(netlist, loop)}\n{bench}")
         margins[loop] = bias_loop(loop, loop_gain(read(folder / f"{loop}1.txt"), read(folder / f"{loop}2.txt")))
     return margins
+
+
+def idle(folder, netlist):
+    """(regen's own swing, the output pins' swing) in mVpp from the plain no-input deck, run on this netlist."""
+    title, body = IDLE_DECK.read_text().split("\n", 1)
+    body = body.replace(".include include/", f".include {IDLE_DECK.parent}/include/")
+    printed = simulate(folder, "no_input", f"{netlist}\n{body}")
+    swings = [re.findall(rf"(?m)^{name}\s*=\s*(\S+)", printed) for name in ("idle_swing_mvpp", "pin_swing_mvpp")]
+    if any(len(found) != 1 for found in swings):
+        raise BadInput("the no-input run did not print its swings")
+    return tuple(float(found[0]) for found in swings)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        idle_swing, pin_swing = idle(folder, netlist)
         bias = bias_margins(folder, netlist)
         worst = least({loop: value for loop, (value, _) in bias.items()})
     except (BadInput, OSError, KeyError) as error:
@@ -275,20 +235,14 @@ def main():
         print(f"bias_{loop}_loop_gain_db = {20 * math.log10(low_gain):.4g}")
         print(f"bias_{loop}_phase_margin_deg = {value:.4g}")
     print(f"bias_phase_margin_deg = {worst[1]:.4g}")
+    print(f"idle_swing_mvpp = {idle_swing:.4g}")
+    print(f"pin_swing_mvpp = {pin_swing:.4g}")
 
     try:
-        simulate(folder, "tia_loop", f"{cut(netlist)}\n{bias_hint('')}\n{BENCH}")
+        simulate(folder, "tia_loop", f"{cut(netlist)}\n{TIA_BENCH}")
         gains = loop_gain(read(folder / "tian1.txt"), read(folder / "tian2.txt"))
-        top = Path(__file__).resolve().parents[1] / "ip" / "hatrex.spice"
-        printed = simulate(folder, "no_input", f"{netlist}\n{bias_hint()}\n{IDLE.format(top=top)}")
-        idle = re.findall(r"(?m)^idle_swing_mvpp\s*=\s*(\S+)", printed)
-        pins = re.findall(r"(?m)^pin_swing_mvpp\s*=\s*(\S+)", printed)
-        if len(idle) != 1 or len(pins) != 1:
-            raise BadInput("the no-input run did not print its swings")
     except (BadInput, OSError) as error:
         sys.exit(f"stability: {error}")
-    print(f"idle_swing_mvpp = {float(idle[0]):.4g}")
-    print(f"pin_swing_mvpp = {float(pins[0]):.4g}")
     phase_margin, crossing = margin(gains)
     print(f"loop_gain_db = {20 * math.log10(abs(gains[0][1])):.4g}")
     print(f"peak_loop_gain_db = {20 * math.log10(max(abs(gain) for _, gain in gains)):.4g}")

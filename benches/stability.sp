@@ -1,0 +1,20 @@
+Hatrex no-input bench: regen after the kick with no input, at the code of highest loop gain
+.param fin=79e9 ain=0
+.include include/macro.spice
+
+.control
+* code of highest loop gain at 39.5 GHz (make regen-sweep)
+alterparam code = 15
+reset
+tran 0.25p 3n
+
+* regen's own loop output, and its output pins, where the first divider's free-running clock pair kicks back
+let idle_d = v(xdut.xregen.fb_p) - v(xdut.xregen.fb_n)
+meas tran idle pp idle_d from=2.5n to=3n
+let idle_swing_mvpp = 1000*idle
+print idle_swing_mvpp
+let pins_d = v(xdut.clk1_p) - v(xdut.clk1_n)
+meas tran pins pp pins_d from=2.5n to=3n
+let pin_swing_mvpp = 1000*pins
+print pin_swing_mvpp
+.endc
