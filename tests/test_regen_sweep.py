@@ -48,3 +48,40 @@ def test_band_with_no_dividing_probe_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: False)
     with concurrent.futures.ThreadPoolExecutor(4) as pool, pytest.raises(regen_sweep.SweepError):
         regen_sweep.band(tmp_path, pool, 0.4, 8)
+
+
+def tank(gain, centre, quality):
+    frequencies = [20e9 + index * 40e9 / 240 for index in range(241)]
+    return [(f, gain / (1 + 1j * quality * (f / centre - centre / f))) for f in frequencies]
+
+
+def test_resonance_and_q_of_a_known_tank():
+    centre, quality, peak = regen_sweep.resonance(tank(1.3, 40e9, 6))
+    assert centre == pytest.approx(40e9, abs=0.2e9)
+    assert quality == pytest.approx(6, rel=0.05)
+    assert peak == pytest.approx(1.3, rel=0.01)
+    assert regen_sweep.resonance(tank(1.3, 36e9, 12))[1] == pytest.approx(12, rel=0.05)
+
+
+def test_gain_at_reads_the_magnitude_between_points():
+    gains = tank(1.3, 40e9, 6)
+    assert regen_sweep.gain_at(gains, 40e9) == pytest.approx(1.3, rel=0.01)
+    assert regen_sweep.gain_at(gains, 44e9) == pytest.approx(1.3 / abs(1 + 6j * (44 / 40 - 40 / 44)), rel=0.01)
+    with pytest.raises(regen_sweep.SweepError):
+        regen_sweep.gain_at(gains, 70e9)
+
+
+def test_resonance_at_the_sweep_end_fails():
+    with pytest.raises(regen_sweep.SweepError):
+        regen_sweep.resonance(tank(1.3, 15e9, 6))
+
+
+def test_rf_pair_cut_moves_only_the_bases():
+    netlist = ".subckt regen a b\nxq1 ea tank_p tail vss npn13G2 Nx=4\nxq2 eb tank_n tail vss npn13G2 Nx=4\nxq3 op qbp ea vss npn13G2 Nx=2\n.ends regen\n"
+    cut = regen_sweep.cut_rf_pair(netlist)
+    assert "xq1 ea base_p tail vss npn13G2 Nx=4" in cut and "xq2 eb base_n tail vss npn13G2 Nx=4" in cut
+    assert "xq3 op qbp ea" in cut
+    with pytest.raises(regen_sweep.SweepError):
+        regen_sweep.cut_rf_pair(netlist.replace("xq2 eb tank_n", "xq2 eb tank_p"))
+    with pytest.raises(regen_sweep.SweepError):
+        regen_sweep.cut_rf_pair("* no regen here\n")

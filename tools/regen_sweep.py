@@ -3,6 +3,9 @@
 
 band: band edges at 300 and 400 mVpp at codes 0, 8 and 15, then the least input at 79 GHz and at the band centre
 of code 8, all by bisection on regen's envelope after the kick (the rule of tools/judge.py).
+loop: regen's loop gain from the tuned port round to the tuned port at every code, by Tian's method with the loop
+cut at the RF pair's bases and the quad held switched by a DC current into its bases. Its peak gives the tank's
+resonance and loaded Q, and its value at 39.5 GHz the loop gain that sets the band.
 """
 import concurrent.futures
 import os
@@ -13,6 +16,7 @@ import threading
 from pathlib import Path
 
 import judge
+import stability
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "benches" / "include" / "macro.spice"
@@ -41,6 +45,45 @@ print early late
 .endc
 .end
 """
+
+
+LOOP_GHZ = 39.5
+LOOP_CODES = range(16)
+RF_PAIR = {"xq1": ("tank_p", "base_p"), "xq2": ("tank_n", "base_n")}
+
+# Tian's injections at the RF pair's bases, the quad held switched, one pair of .ac runs a code
+LOOP = """
+.param fin=79e9 ain=0
+.include {macro}
+ihold_p 0 xdut.xregen.qbp dc {hold}
+ihold_n 0 xdut.xregen.qbn dc {minus_hold}
+.param u=1
+vinj_p xdut.xregen.base_p xdut.tank_p dc 0 ac {{u}}
+vinj_n xdut.xregen.base_n xdut.tank_n dc 0 ac {{-u}}
+iinj_p 0 xdut.xregen.base_p dc 0 ac {{1-u}}
+iinj_n 0 xdut.xregen.base_n dc 0 ac {{u-1}}
+.control
+set wr_singlescale
+foreach code {codes}
+  alterparam code = $code
+  alterparam u = 1
+  reset
+  ac lin 241 20e9 60e9
+  let vdiff = (v(xdut.xregen.base_p) - v(xdut.xregen.base_n))/2
+  let idiff = (i(vinj_p) - i(vinj_n))/2
+  wrdata loop_c{{$code}}_1.txt vdiff idiff
+  alterparam u = 0
+  reset
+  ac lin 241 20e9 60e9
+  let vdiff = (v(xdut.xregen.base_p) - v(xdut.xregen.base_n))/2
+  let idiff = (i(vinj_p) - i(vinj_n))/2
+  wrdata loop_c{{$code}}_2.txt vdiff idiff
+  destroy all
+end
+.endc
+.end
+"""
+QUAD_HOLD = 100e-6
 
 
 class SweepError(Exception):
@@ -118,6 +161,73 @@ def least_input(folder, fin, code, tag):
     return (inside + outside) / 2
 
 
+def cut_rf_pair(netlist):
+    """The netlist with the bases of regen's RF pair moved off the tuned port onto their own nodes."""
+    body = re.search(r"(?ims)^\.subckt\s+regen\b.*?^\.ends\b", netlist)
+    if not body:
+        raise SweepError("the netlist has no subcircuit regen")
+    lines = body[0].splitlines()
+    for device, (port, base) in RF_PAIR.items():
+        hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
+        if len(hits) != 1:
+            raise SweepError(f"regen has {len(hits)} devices named {device}")
+        words = lines[hits[0]].split()
+        if len(words) < 5 or words[2].lower() != port:
+            raise SweepError(f"{device} does not take its base from {port}")
+        words[2] = base
+        lines[hits[0]] = " ".join(words)
+    return netlist.replace(body[0], "\n".join(lines))
+
+
+def resonance(gains):
+    """(peak frequency, loaded Q from the -3 dB width of |T|, peak |T|) of one code's loop gain. A peak at either end of the
+    sweep, or a side that never falls 3 dB, fails."""
+    magnitudes = [abs(gain) for _, gain in gains]
+    top = max(range(len(gains)), key=magnitudes.__getitem__)
+    if top in (0, len(gains) - 1):
+        raise SweepError(f"the loop gain peaks at the end of the sweep ({gains[top][0] / 1e9:.4g} GHz)")
+    level = magnitudes[top] / 2 ** 0.5
+
+    def crossing(indices):
+        for inner, outer in zip(indices, indices[1:]):
+            if magnitudes[outer] < level <= magnitudes[inner]:
+                share = (magnitudes[inner] - level) / (magnitudes[inner] - magnitudes[outer])
+                return gains[inner][0] + share * (gains[outer][0] - gains[inner][0])
+        raise SweepError("the loop gain does not fall 3 dB on both sides of its peak")
+
+    low = crossing(list(range(top, -1, -1)))
+    high = crossing(list(range(top, len(gains))))
+    return gains[top][0], gains[top][0] / (high - low), magnitudes[top]
+
+
+def gain_at(gains, frequency):
+    """|T| at one frequency, interpolated between the two nearest points."""
+    for (f1, t1), (f2, t2) in zip(gains, gains[1:]):
+        if f1 <= frequency <= f2:
+            return abs(t1) + (frequency - f1) / (f2 - f1) * (abs(t2) - abs(t1))
+    raise SweepError(f"{frequency / 1e9:.4g} GHz lies outside the sweep")
+
+
+def loop(folder, codes):
+    """Per code: (resonance Hz, loaded Q, peak |T|, |T| at LOOP_GHZ)."""
+    netlist = cut_rf_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    text = LOOP.format(macro=MACRO, hold=QUAD_HOLD, minus_hold=-QUAD_HOLD, codes=" ".join(map(str, codes)))
+    deck = folder / "loop.sp"
+    deck.write_text(f"* loop\n.include {os.environ['SIGNOFF_HEADER']}\n{netlist}\n{text}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / "loop.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?im)^\s*error|timestep too small", done.stdout + done.stderr):
+        raise SweepError(f"ngspice failed on {deck}")
+    found = {}
+    for code in codes:
+        try:
+            gains = stability.loop_gain(stability.read(folder / f"loop_c{code}_1.txt"), stability.read(folder / f"loop_c{code}_2.txt"))
+        except stability.BadInput as error:
+            raise SweepError(f"code {code}: {error}") from None
+        found[code] = (*resonance(gains), gain_at(gains, LOOP_GHZ * 1e9))
+    return found
+
+
 def show(name, value, scale, unit):
     print(f"{name} = {value / scale:.4g}" if value is not None else f"regen_sweep: {name} lies outside the searched {unit} range")
 
@@ -126,8 +236,21 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     codes = [int(word) for word in os.environ.get("SWEEP_CODES", "").split()] or BAND_CODES
     try:
+        if argv == ["loop"]:
+            found = loop(folder, [int(word) for word in os.environ.get("SWEEP_CODES", "").split()] or LOOP_CODES)
+            for code, (centre, quality, peak, gain) in found.items():
+                print(f"resonance_ghz_c{code} = {centre / 1e9:.4g}")
+                print(f"loaded_q_c{code} = {quality:.3g}")
+                print(f"peak_gain_c{code} = {peak:.4g}")
+                print(f"loop_gain_c{code} = {gain:.4g}")
+            # the budget's spread is taken on each code's own peak, since at 39.5 GHz the detuning dominates
+            gains = [peak for _, _, peak, _ in found.values()]
+            print(f"loop_gain_spread_pct = {100 * (max(gains) - min(gains)) / (max(gains) + min(gains)):.3g}")
+            steps = [found[code][0] - found[code - 1][0] for code in found if code - 1 in found]
+            print(f"least_step_ghz = {min(steps) / 1e9:.4g}" if steps else "regen_sweep: one code has no steps")
+            return
         if argv != ["band"]:
-            raise SweepError("usage: regen_sweep.py band")
+            raise SweepError("usage: regen_sweep.py band|loop")
         with concurrent.futures.ThreadPoolExecutor(32) as pool:
             jobs = {(code, ain): pool.submit(band, folder, pool, ain, code) for code in codes for ain in BAND_AMPLITUDES}
             at_79 = pool.submit(least_input, folder, 79e9, 8, "least_f79")
