@@ -48,12 +48,14 @@ pending:
 
 test: unit generated signoff pending
 
-# regen's band: least input against frequency at typical, band centre at every corner
+# regen's tank and band at every corner, the band's drift over temperature, the bank's steps over mismatch
 regen-sweep: all
-	signoff sim sweeps/regen.toml curve --corner typical
-	signoff sim sweeps/regen.toml centre --corner $(CORNERS)
+	signoff sim sweeps/regen.toml loop --corner $(CORNERS) --samples 0 --out build/sweep/loop
+	signoff sim sweeps/regen.toml loop --corner typical --samples 10 --out build/sweep/samples
+	signoff sim sweeps/regen.toml band --corner $(CORNERS) --samples 0 --out build/sweep/band
+	signoff sim sweeps/regen.toml band --corner typical --at temp=-40,125 --samples 0 --out build/sweep/band_temperature
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --no-cache-dir matplotlib
-	python3 tools/sweep_report.py build/signoff/regen-sweep.sim.curve build/signoff/regen-sweep.sim.centre doc/regen_sweep.md doc/regen_sweep.png
+	python3 tools/sweep_report.py build/sweep/band,build/sweep/band_temperature build/sweep/loop build/sweep/samples doc/regen_sweep.md doc/regen_sweep.png
 
 # crossed corners, once outside CI: each block's shortest bench
 crossed: all
