@@ -52,10 +52,10 @@ test: unit generated signoff pending
 regen-sweep: all
 	signoff sim sweeps/regen.toml loop --corner $(CORNERS) --samples 0 --out build/sweep/loop
 	signoff sim sweeps/regen.toml loop --corner typical --samples 10 --out build/sweep/samples
-	signoff sim sweeps/regen.toml band --corner $(CORNERS) --samples 0 --out build/sweep/band
-	signoff sim sweeps/regen.toml band --corner typical --at temp=-40,125 --samples 0 --out build/sweep/band_temperature
+	signoff sim sweeps/regen.toml edges --corner $(CORNERS) --samples 0 --out build/sweep/edges
+	signoff sim sweeps/regen.toml edges --corner typical --at temp=-40,125 --samples 0 --out build/sweep/edges_temperature
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --no-cache-dir matplotlib
-	python3 tools/sweep_report.py build/sweep/band,build/sweep/band_temperature build/sweep/loop build/sweep/samples doc/regen_sweep.md doc/regen_sweep.png
+	python3 tools/sweep_report.py build/sweep/edges,build/sweep/edges_temperature build/sweep/loop build/sweep/samples doc/regen_sweep.md doc/regen_sweep.png
 
 # crossed corners, once outside CI: each block's shortest bench
 crossed: all

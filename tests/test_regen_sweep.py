@@ -57,10 +57,11 @@ def tank(gain, centre, quality):
 
 def test_resonance_and_q_of_a_known_tank():
     centre, quality, peak = regen_sweep.resonance(tank(1.3, 40e9, 6))
-    assert centre == pytest.approx(40e9, abs=0.2e9)
+    assert centre == pytest.approx(40e9, abs=0.02e9)
     assert quality == pytest.approx(6, rel=0.05)
     assert peak == pytest.approx(1.3, rel=0.01)
     assert regen_sweep.resonance(tank(1.3, 36e9, 12))[1] == pytest.approx(12, rel=0.05)
+    assert regen_sweep.resonance(tank(1.3, 36.07e9, 12))[0] == pytest.approx(36.07e9, abs=0.02e9)
 
 
 def test_gain_at_reads_the_magnitude_between_points():
@@ -85,3 +86,17 @@ def test_rf_pair_cut_moves_only_the_bases():
         regen_sweep.cut_rf_pair(netlist.replace("xq2 eb tank_n", "xq2 eb tank_p"))
     with pytest.raises(regen_sweep.SweepError):
         regen_sweep.cut_rf_pair("* no regen here\n")
+
+
+def test_failed_point_is_kept_apart_from_the_other_edge(tmp_path, monkeypatch):
+    def simulate(folder, name, fin, ain, code):
+        if "upper" in name:
+            raise regen_sweep.SweepError("ngspice failed")
+        return 74e9 <= fin <= 84e9
+
+    monkeypatch.setattr(regen_sweep, "simulate", simulate)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        lower, upper = regen_sweep.band(tmp_path, pool, 0.4, 8)
+    assert lower == pytest.approx(74e9, abs=1e9)
+    assert isinstance(upper, regen_sweep.SweepError)
+    assert not regen_sweep.show("upper_ghz_c8_a400", upper, 1e9, "frequency")

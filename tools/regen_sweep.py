@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Regen's band as a command bench on the whole macro (benches/include/macro.spice), one corner a run.
 
-band: band edges at 300 and 400 mVpp at codes 0, 8 and 15, then the least input at 79 GHz and at the band centre
+edges: band edges at 300 and 400 mVpp at codes 0, 8 and 15, then the least input at 79 GHz and at the band centre
 of code 8, all by bisection on regen's envelope after the kick (the rule of tools/judge.py).
 loop: regen's loop gain from the tuned port round to the tuned port at every code, by Tian's method with the loop
 cut at the RF pair's bases and the quad held switched by a DC current into its bases. Its peak gives the tank's
@@ -150,7 +150,15 @@ def band(folder, pool, ain, code):
     tag = f"c{code}_a{ain * 1e3:g}"
     lower = pool.submit(edge, folder, inside, LOWEST_GHZ * 1e9, ain, code, f"{tag}_lower")
     upper = pool.submit(edge, folder, inside, HIGHEST_GHZ * 1e9, ain, code, f"{tag}_upper")
-    return lower.result(), upper.result()
+    return outcome(lower), outcome(upper)
+
+
+def outcome(job):
+    """A job's value, or the SweepError that stopped it, so that one failed point does not hide the others."""
+    try:
+        return job.result()
+    except SweepError as error:
+        return error
 
 
 def least_input(folder, fin, code, tag):
@@ -197,7 +205,13 @@ def resonance(gains):
 
     low = crossing(list(range(top, -1, -1)))
     high = crossing(list(range(top, len(gains))))
-    return gains[top][0], gains[top][0] / (high - low), magnitudes[top]
+
+    # the peak between sweep points, from a parabola through the three highest
+    before, peak, after = magnitudes[top - 1:top + 2]
+    curvature = before - 2 * peak + after
+    shift = 0.5 * (before - after) / curvature if curvature else 0.0
+    step = gains[top + 1][0] - gains[top][0]
+    return gains[top][0] + shift * step, gains[top][0] / (high - low), peak - 0.25 * (before - after) * shift
 
 
 def gain_at(gains, frequency):
@@ -229,7 +243,13 @@ def loop(folder, codes):
 
 
 def show(name, value, scale, unit):
-    print(f"{name} = {value / scale:.4g}" if value is not None else f"regen_sweep: {name} lies outside the searched {unit} range")
+    if isinstance(value, SweepError):
+        print(f"regen_sweep: {name} not measured: {value}")
+    elif value is None:
+        print(f"regen_sweep: {name} lies outside the searched {unit} range")
+    else:
+        print(f"{name} = {value / scale:.4g}")
+    return isinstance(value, float)
 
 
 def main(argv):
@@ -249,25 +269,32 @@ def main(argv):
             steps = [found[code][0] - found[code - 1][0] for code in found if code - 1 in found]
             print(f"least_step_ghz = {min(steps) / 1e9:.4g}" if steps else "regen_sweep: one code has no steps")
             return
-        if argv != ["band"]:
-            raise SweepError("usage: regen_sweep.py band|loop")
+        if argv != ["edges"]:
+            raise SweepError("usage: regen_sweep.py edges|loop")
         with concurrent.futures.ThreadPoolExecutor(32) as pool:
             jobs = {(code, ain): pool.submit(band, folder, pool, ain, code) for code in codes for ain in BAND_AMPLITUDES}
             at_79 = pool.submit(least_input, folder, 79e9, 8, "least_f79")
-            centre = None
+            centre, failed = None, False
             for (code, ain), job in jobs.items():
-                lower, upper = job.result()
+                found = outcome(job)
+                if isinstance(found, SweepError):
+                    print(f"regen_sweep: code {code} at {ain * 1e3:g} mVpp not measured: {found}")
+                    failed = True
+                    continue
+                lower, upper = found
                 tag = f"c{code}_a{ain * 1e3:g}"
-                show(f"lower_ghz_{tag}", lower, 1e9, "frequency")
-                show(f"upper_ghz_{tag}", upper, 1e9, "frequency")
-                if lower is not None and upper is not None:
+                failed |= any(isinstance(value, SweepError) for value in found)
+                if show(f"lower_ghz_{tag}", lower, 1e9, "frequency") & show(f"upper_ghz_{tag}", upper, 1e9, "frequency"):
                     print(f"centre_ghz_{tag} = {(lower + upper) / 2e9:.4g}")
                     if code == 8 and ain == 0.4:
                         centre = (lower + upper) / 2
             at_centre = pool.submit(least_input, folder, centre, 8, "least_centre") if centre else None
-            show("least_mvpp_f79", at_79.result(), 1e-3, "amplitude")
-            if at_centre is not None:
-                show("least_mvpp_centre", at_centre.result(), 1e-3, "amplitude")
+            least = [("least_mvpp_f79", outcome(at_79))] + ([("least_mvpp_centre", outcome(at_centre))] if at_centre else [])
+            for name, value in least:
+                show(name, value, 1e-3, "amplitude")
+                failed |= isinstance(value, SweepError)
+            if failed:
+                raise SweepError("some points could not be simulated; their figures are missing above")
     except (SweepError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         sys.exit(f"regen_sweep: {error}")
 

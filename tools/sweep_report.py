@@ -179,7 +179,7 @@ def main(argv):
         sys.exit("usage: sweep_report.py BAND_FOLDER[,BAND_FOLDER] LOOP_FOLDER SAMPLES_FOLDER TABLE.md PLOT.png")
     band_folder, loop_folder, sample_folder, markdown, picture = argv
     try:
-        band = {name: figures for folder in band_folder.split(",") for name, figures in read_runs(folder, "band").items()}
+        band = {name: figures for folder in band_folder.split(",") for name, figures in read_runs(folder, "edges").items()}
         loop, samples = read_runs(loop_folder, "loop"), read_runs(sample_folder, "loop")
     except (OSError, ValueError) as error:
         sys.exit(f"sweep_report: {error}")
