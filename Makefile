@@ -62,6 +62,7 @@ crossed: all
 	signoff sim sweeps/crossed.toml divide --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
 	signoff sim sweeps/crossed.toml toggle --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
 	signoff sim sweeps/crossed.toml startup --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml stability --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
 
 clean:
 	rm -rf build
