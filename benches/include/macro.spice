@@ -32,5 +32,4 @@ xdut vcc 0 in_p in_n out_p out_n trim0 trim1 trim2 trim3 hatrex
 cload_p out_p 0 100f
 cload_n out_n 0 100f
 
-* kick: a 15 uA, 20 ps differential current pulse into the Gilbert outputs, about 1 mV across them
-ikick xdut.xregen.on xdut.xregen.op pulse(0 15u 10p 2p 2p 20p)
+.include kick.spice
