@@ -11,10 +11,11 @@ rtrim3 trim3 vdig 1k
 xbias vcc 0 trim0 trim1 trim2 trim3 tune0 tune1 tune2 tune3 ngain nbias bias
 
 * varactor wells and the gate loads of the macro's sinks, 600u on nbias and 300u on ngain
-ctune0 tune0 0 50f
-ctune1 tune1 0 100f
-ctune2 tune2 0 200f
-ctune3 tune3 0 400f
+* The wells are held at their near-vss capacitance, about twice the value at vcc, so settling is not flattered.
+ctune0 tune0 0 91f
+ctune1 tune1 0 154f
+ctune2 tune2 0 280f
+ctune3 tune3 0 557f
 vtails tails 0 pwl(0 0 {1.5/vdd*1u} 1.5)
 xload_nbias1 tails nbias 0 0 sg13_hv_nmos w=295u l=0.5u ng=59 ad=56.8p as=56.8p pd=323u ps=323u
 xload_nbias2 tails nbias 0 0 sg13_hv_nmos w=295u l=0.5u ng=59 ad=56.8p as=56.8p pd=323u ps=323u

@@ -39,7 +39,7 @@ xp_amp2_plus amp2_mirror core_a amp2_tail amp2_tail sg13_hv_pmos w=40u l=4u ng=4
 xp_amp2_minus amp2_out ctat_node amp2_tail amp2_tail sg13_hv_pmos w=40u l=4u ng=4 ad=7.6p as=10.6p pd=41.5u ps=62.1u ; matches xp_amp2_plus
 xn_amp2_diode amp2_mirror amp2_mirror vss vss sg13_hv_nmos w=10u l=5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; 5 uA
 xn_amp2_mirror amp2_out amp2_mirror vss vss sg13_hv_nmos w=10u l=5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; matches xn_amp2_diode
-xc_amp2 amp2_out vss cap_cmim w=103u l=103u ; about 16 pF, ctat_gate carries 36 mirror units and makes the second pole
+xc_amp2 amp2_out vss cap_cmim w=103u l=103u ; about 16 pF, ctat_gate carries 51 mirror units and makes the second pole
 xn_amp2_drive ctat_gate amp2_out vss vss sg13_hv_nmos w=20u l=5u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u ; same density as the load at 10 uA
 xp_ctat_diode ctat_gate ctat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit
 xp_ctat ctat_node ctat_gate vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u ; 4 units, a low resistance keeps the ctat_node pole high
@@ -53,22 +53,23 @@ xc_nbias nbias vss cap_cmim w=58u l=58u ; about 5 pF line decoupling
 xc_nbias_wire nbias vss cparasitic c=20f ; line across the macro
 
 * ngain, PTAT plus a clipped PTAT-minus-CTAT surplus
-* The surplus is zero below about -20 C, so the 37 direct units alone set the -40 C ratio, and the 13:11 sink
-* and source ratios with the 4:1 output mirror set the 125 C ratio. Retune them in that order.
-xp_gain_ptat ngain ptat_gate vcc vcc sg13_hv_pmos w=185u l=1u ng=37 ad=35.9p as=35.9p pd=204u ps=204u ; 37 PTAT units
+* The surplus is zero below about +10 C, so the 40 direct units alone set the -40 C ratio, and the 13:13 sink and
+* source ratio with the 8:1 output mirror sets the 125 C ratio. Retune them in that order. At 27 C the surplus
+* is only about 10 uA, the difference of two 130 uA legs, so mismatch in those legs sets most of the spread in ngain.
+xp_gain_ptat ngain ptat_gate vcc vcc sg13_hv_pmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215u ps=226u ; 40 PTAT units
 xp_gain_ptat_ref gain_ptat_sink ptat_gate vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; 2 PTAT units
 xn_gain_ptat_diode gain_ptat_sink gain_ptat_sink vss vss sg13_hv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.4u ; 2 sink units of 10 uA
 xn_gain_ptat gain_ptat_high gain_ptat_sink vss vss sg13_hv_nmos w=26u l=2u ng=13 ad=5.24p as=5.24p pd=33.3u ps=33.3u ; 13 PTAT units
-xp_gain_ctat gain_diff ctat_gate vcc vcc sg13_hv_pmos w=55u l=1u ng=11 ad=11.2p as=11.2p pd=64.5u ps=64.5u ; 11 CTAT units
+xp_gain_ctat gain_diff ctat_gate vcc vcc sg13_hv_pmos w=65u l=1u ng=13 ad=13.1p as=13.1p pd=75.2u ps=75.2u ; 13 CTAT units
 xp_gain_diff_diode gain_diff gain_diff vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit, takes only the surplus
-xp_gain_diff ngain gain_diff vcc vcc sg13_hv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.2u ; 4 units
+xp_gain_diff ngain gain_diff vcc vcc sg13_hv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u ; 8 units
 xn_ngain ngain ngain vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u ; unit sink as diode, 0.5 mA at 27 C
 xc_ngain ngain vss cap_cmim w=58u l=58u ; about 5 pF line decoupling
 xc_ngain_wire ngain vss cparasitic c=20f ; line to the regen tails
 
 * surplus enable
 * The surplus is held off until both amplifier loops run and the core has settled. While the CTAT branch is
-* still off, 13 PTAT units against none would lift ngain to about four times its value at power-up.
+* still off, 13 PTAT units against none would lift ngain to several times its value at power-up.
 xn_gain_enable_ctat gain_ptat_mid start_sense_ctat gain_ptat_high vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u ; off until the CTAT branch runs
 xn_gain_enable gain_diff gain_enable gain_ptat_mid vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u ; ramps on with gain_enable
 xp_gain_enable gain_enable ptat_gate vcc vcc sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u ; 1 unit

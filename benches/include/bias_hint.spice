@@ -3,14 +3,14 @@
 * loops and its start-up circuit leave Newton's method far from the solution. The values are the cell's own
 * nominal operating point at each corner, with the core's self-heating on.
 .param hint_nbias = {corner_index == 1 ? 1.25 : corner_index == 2 ? 1.36 : corner_index == 3 ? 1.15 : 1.24}
-.param hint_ngain = {corner_index == 1 ? 1.13 : corner_index == 2 ? 1.61 : corner_index == 3 ? 1.02 : 1.24}
+.param hint_ngain = {corner_index == 1 ? 1.14 : corner_index == 2 ? 1.77 : corner_index == 3 ? 1.04 : 1.24}
 .param hint_ptat = {corner_index == 1 ? 2.10 : corner_index == 2 ? 2.08 : corner_index == 3 ? 2.52 : 2.30}
 .param hint_ctat = {corner_index == 1 ? 2.05 : corner_index == 2 ? 2.21 : corner_index == 3 ? 2.47 : 2.31}
 .param hint_vbe = {corner_index == 1 ? 0.775 : corner_index == 2 ? 0.573 : corner_index == 3 ? 0.768 : 0.690}
 .param hint_core_e = {corner_index == 1 ? 0.733 : corner_index == 2 ? 0.499 : corner_index == 3 ? 0.726 : 0.635}
 .param hint_amp1 = {corner_index == 1 ? 0.85 : corner_index == 2 ? 0.83 : corner_index == 3 ? 0.77 : 0.81}
 .param hint_amp2 = {corner_index == 1 ? 0.89 : corner_index == 2 ? 0.74 : corner_index == 3 ? 0.81 : 0.80}
-.param hint_gain_diff = {corner_index == 1 ? 2.97 : corner_index == 2 ? 1.29 : corner_index == 3 ? 3.28 : 2.04}
+.param hint_gain_diff = {corner_index == 1 ? 3.02 : corner_index == 2 ? 1.41 : corner_index == 3 ? 3.34 : 2.30}
 .nodeset v(xdut.nbias)={hint_nbias} v(xdut.ngain)={hint_ngain}
 .nodeset v(xdut.xbias.ptat_gate)={hint_ptat} v(xdut.xbias.ctat_gate)={hint_ctat}
 .nodeset v(xdut.xbias.core_a)={hint_vbe} v(xdut.xbias.core_b)={hint_vbe} v(xdut.xbias.ctat_node)={hint_vbe}
