@@ -4,7 +4,7 @@ NETLISTS := $(wildcard ip/*.spice)
 PORTS := vcc 0 in_p in_n out_p out_n trim0 trim1 trim2 trim3
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
-LAYOUTS := build/gds/div2_fast.gds
+LAYOUTS := build/gds/div2_fast.gds build/gds/regen.gds
 
 .PHONY: all generated divide test unit signoff pending regen-sweep crossed pictures clean
 
@@ -20,6 +20,7 @@ build/gds/%.gds: layout/%.py
 pictures:
 	mkdir -p build/gds
 	$(KLAYOUT) layout/div2_fast.py build/gds/div2_fast.gds doc/div2_fast_layout.png
+	$(KLAYOUT) layout/regen.py build/gds/regen.gds doc/regen_layout.png
 
 # generated: every HBT's Vce in the divide bench
 benches/include/vce.inc: tools/vce_measures.py $(NETLISTS)

@@ -1,5 +1,5 @@
 * Centre-tapped octagonal spiral on TopMetal2 (the kit's inductor3 PCell), lumped model
-.subckt spiral p n ct vss turns=2 width=2u space=2.1u inner=25.84u ratio=0.5
+.subckt spiral p n ct vss turns=1 width=8u space=2.1u inner=32.8u ratio=0.5
 
 * geometry
 .param outer = {inner + 2*turns*width + 2*(turns - 1)*space}
