@@ -92,3 +92,52 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Serious
      - inbuf has kit MIM coupling capacitors (1 pF) ahead of its termination, and the benches have no DC block.
      - Rows vce and vce_high_supply (the benches drive the pins with no DC block).
+
+Review of the tank and trim change
+----------------------------------
+
+The first circuit's regen sweep showed that the trim pair moved the band by 3 % in all and that regen did not
+divide at slow_hot. The tank, the trim and regen's gain tail were changed, and the change was read once more by a
+reviewer with no part in it, from the specification, the limits, the plan, the first circuit's notes and netlists
+and the kit's model cards. No simulation was run for that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D9
+     - A PTAT tail holds only the lower pair's gm, while the quad's conversion gain falls as 1/T, so the least
+       input scales as T. At 239 mVpp at 125 °C it is 140 mVpp at -40 °C, where every code divides and the search
+       lands 2.4 GHz off.
+     - Critical
+     - Regen's gain stages take ngain, a tail that rises about as T² (PTAT plus a PTAT-minus-CTAT term from the
+       bias core). Every other tail stays on the temperature-flat nbias.
+     - make regen-sweep (least input at 79 GHz and at the band centre at each corner), rows sensitivity,
+       function, band_76 and band_82.
+   * - D10
+     - The band formula overstated the selectivity. The first tank's Q of 7 predicted ±6.3 % at 300 mVpp and it
+       measured ±11.3 %, so the passing run is not bounded and the search lands 2.4 GHz off.
+     - Critical
+     - The trim switches capacitance: a binary-weighted bank of sg13_hv_svaricap groups on the tuned port, with
+       a reach of ±13 % or more. The band budget is set on measured closed-loop band edges.
+     - make regen-sweep (band edges at 300 and 400 mVpp at codes 0, 8 and 15 at each corner, and whether the
+       reach exceeds the half band plus the offset), then row trim_centre.
+   * - D11
+     - The feedback capacitors' share of the tank capacitance changes with the code, so the high codes have more
+       loop gain and the picked code leans 2.5 GHz high.
+     - Critical
+     - The loop gain at 39.5 GHz is held within ±5 % across the 16 codes.
+     - make regen-sweep (loop gain across codes), then the model's H at all 16 codes and row trim_centre.
+   * - D12
+     - selft and dtemp are instance parameters that an extracted netlist does not carry, so once div2_fast is
+       drawn the -40 °C operating point fails again and every fast_cold row cannot run.
+     - Serious
+     - No product netlist sets a parameter for the simulator. The benches start the macro without relying on a
+       DC operating point of the latches.
+     - Every locked row at fast_cold and in the ten mismatch samples at typical, and benches/div2_fast.sp at
+       every corner.

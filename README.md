@@ -23,9 +23,10 @@ failing item stands in signoff/pending with its reason.
  in_p/n ──► inbuf ══► regen ──────────► div2_fast ──► div2 ──► div2 ──q──► outbuf ──► out_p/n
  76-82 GHz  1 pF MIM  Miller /2           38-41 GHz     19-20.5   9.5-10.3     4.75-5.13 GHz
             100 Ω     Gilbert, TIA, EF,   ECL /2        ECL /2    ECL /2       into 100 fF
-            rppd, EF  output amplifier
-                       │ tuned RF port (spiral)
- trim0..3 ──► bias ──► ntrim (trim pair of regen, PTAT)   nbias (every other sink, bandgap over rppd)
+            rppd, EF  loop pair, output   (drawn)
+                      amplifier (drawn)
+                       │ tank: spiral + nMOS varactor bank
+ trim0..3 ──► bias ──► tune0..3 (bank)   ngain (regen gain stages, about T²)   nbias (every other sink)
 ```
 
 ## Results
@@ -89,40 +90,75 @@ from development benches of single blocks, not from sign-off runs, are in doc/de
 ## Design
 
 The regenerative stage (ip/regen.spice) is a Gilbert cell whose output current goes into a shunt-feedback
-transimpedance stage. Emitter followers return the TIA output through small MIM capacitors to the Gilbert cell's
-RF pair, whose bases sit on a centre-tapped spiral (ip/spiral.spice). The spiral and the capacitances at the RF
-port resonate near 39.5 GHz, so the loop gain peaks there and falls off on both sides. A separate HBT pair also
-hangs on the tuned port. Its tail current comes from the trim DAC, so its diffusion capacitance, and with it the
-resonance, moves with the code, while the Gilbert and TIA currents stay fixed. The divided output is taken through
-an AC-coupled amplifier, so the loop's own DC offset never reaches the first static divider's clock.
+transimpedance stage. Emitter followers and a level shift drive a loop pair, whose collectors feed current into the
+tuned port, where the RF pair's bases sit on a centre-tapped spiral (ip/spiral.spice). Because the loop pair drives
+the tank as a current, the varactor bank does not change the feedback factor, and the loop gain stays nearly flat
+across the codes. The divided output is taken through an AC-coupled amplifier, so the loop's own DC offset never
+reaches the first static divider's clock.
+
+The tank's trim is a binary-weighted bank of inversion-mode nMOS varactors (sg13_hv_nmos on the kit's RF card), 11,
+22, 44 and 88 single-finger devices on each side, with gates on the tank and source and drain on the line tune<k>.
+With trim bit k high, the bias cell leaves tune<k> at vcc and that group at its least capacitance. With the bit
+low, it pulls tune<k> near vss and the group inverts. So a higher code moves the band up. The kit's own differential
+varactor (sg13_hv_svaricap) was the first choice, but its model stops ngspice's transient at several temperatures
+(doc/design_notes.md).
+
+regen's gain stages (the RF pair, the TIA and the loop pair) take their tails from ngain, which rises about as T²
+(a PTAT current plus a clipped PTAT-minus-CTAT term), because the quad's conversion gain falls as 1/T at a fixed LO
+amplitude. Every other tail takes the temperature-flat nbias, so the swings across rppd loads hold over temperature.
 
 The static dividers (ip/div2_fast.spice, ip/div2.spice) are ECL master-slave latches with rppd loads. The output
 buffer (ip/outbuf.spice) is a differential pair driven from the last divider's collector-level output. The input
 buffer (ip/inbuf.spice) has 1 pF MIM coupling capacitors, a 2 x 48 ohm rppd termination to a decoupled centre tap
 near vcc - 0.3 V, and emitter followers into regen's LO port. The bias cell (ip/bias.spice) has a PTAT core with
-start-up, a bandgap-referred output (nbias) and a PTAT output scaled by the trim DAC (ntrim).
+start-up, a bandgap-referred output (nbias), the ngain output and the four well drivers of the bank.
 
 Every HBT stays within 1.5 V collector-emitter. Every current sink is an nMOS device, and sinks whose drain can rise
-above 1.2 V are sg13_hv_nmos.
+above 1.2 V are sg13_hv_nmos. No product netlist sets a device parameter for the simulator's sake: the HBTs keep
+the kit's self-heating, and the latch loads are equal.
+
+## Drawn core
+
+regen and div2_fast are drawn by short klayout.db scripts (layout/regen.py, layout/div2_fast.py) with the kit's
+PCells, with mirror-symmetric pairs and a short symmetric feedback path. `make` writes their GDS to build/gds/. Each
+has its own configuration of kind analog (signoff/regen.toml, signoff/div2_fast.toml) with one row on the block
+alone, and passes DRC, LVS and extraction there. The extraction gives wiring capacitance only, with no line
+inductance and no wire resistance. In signoff/hatrex.toml both blocks carry their layout, so every locked row
+simulates their extracted netlists, and their schematics carry no estimated wire loads. Magic does not pass the
+kit's rfmode switch, so the extracted regen's varactors are simulated on the plain MOS card, whose on-state Q at
+39.5 GHz is higher than the RF card's. The spiral stays outside the drawn core as its modelled cell.
+
+![div2_fast layout](doc/div2_fast_layout.png) ![regen layout](doc/regen_layout.png)
 
 ## Verification
 
-Each bench is a plain ngspice deck under benches/, run through `signoff` at the four locked corners. The stability
-bench and the regen sweep are Python command benches under tools/. Division is judged on regen's own tank envelope
-between two late windows after a fixed kick, and the ÷16 count of the output confirms it (tools/judge.py). The
-largest collector-emitter voltage is taken over every HBT of the macro, from a list that tools/vce_measures.py
-generates from the netlists (benches/include/vce.inc).
+Each bench is a plain ngspice deck under benches/, run through `signoff` at the four locked corners, and every macro
+deck includes the shared bench benches/include/macro.spice: a 50 ohm source at a VCO follower's DC level, the trim
+pins from vdig through 1 kohm at the code of trim/codes.spice, 100 fF loads, the bias core's operating-point hint
+and the kick (benches/include/kick.spice). Division is judged on regen's own tank envelope between two late windows
+after the kick, and the ÷16 count of the output confirms it (tools/judge.py). The envelope rule's numbers are
+defined once, in benches/include/envelope.spice, which the decks and the judge both read. The largest
+collector-emitter voltage is taken over every HBT of the macro, from a list that tools/vce_measures.py generates
+from the netlists (benches/include/vce.inc).
 
 | Bench | What runs | Rows |
 |---|---|---|
-| divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical | function_typical, function, swing, duty, duty_mismatch, vce, vce_high_supply, current |
+| divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current |
 | band | Macro at 76 and 82 GHz, 400 mVpp | band_76, band_82 |
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result | sensitivity |
-| stability | TIA loop gain by Tian's method (.ac), and the macro with no input at code 15 after the kick | tia_stability, no_input |
-| startup | Bias cell with its gate loads, 1 µs supply ramp | startup |
+| stability | The plain deck benches/stability.sp (macro with no input after the kick, at code 15), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
+| startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
+| toggle (div2_fast.toml) | div2_fast alone at 39.5 GHz from emitter followers into its next stage's clock pairs, from uic | toggle |
+| regen (regen.toml) | regen alone at 79 GHz, 400 mVpp, from emitter followers | regen |
 
-`make regen-sweep` measures regen's least input against frequency at codes 0, 8 and 15 at typical, and its band
-edges at 400 mVpp at code 8 at each corner. Its results are in doc/regen_sweep.md.
+The planted faults are patches that `signoff` applies to a copy: a regen slip caught by function_typical
+(tests/faults/regen_lo_same_phase.patch) and a broken feedback contact in the regen layout caught by LVS
+(tests/faults/regen_feedback_contact.patch).
+
+`make regen-sweep` measures regen's tank (resonance, loaded Q and loop gain at every code by .ac, every corner, and
+the bank's steps over ten mismatch samples) and its band (edges at 300 and 400 mVpp at codes 0, 8 and 15, least input
+at 79 GHz and at the band centre, every corner and at -40 and 125 °C). Its results are in doc/regen_sweep.md.
+`make crossed` runs each block's shortest bench at crossed corners (doc/crossed_corners.md).
 
 ## Documents
 

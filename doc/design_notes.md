@@ -109,3 +109,58 @@ so the extra drive is a second plain sine source in series.
 At slow_hot regen does not divide, but the static dividers run free and the first judge still printed their
 swing and duty cycle, so those rows read as met (bench divide). tools/judge.py now gives no swing and no duty
 cycle for a run whose envelope does not hold, and those rows stand in signoff/pending for slow_hot.
+
+## Kit varactor stops the transient at some temperatures
+The first varactor bank used sg13_hv_svaricap. Its model carries a well-to-substrate diode with vj = 0.1 V, and at
+several temperatures ngspice stops the transient at its first time point ("Timestep too small; initial timepoint:
+trouble with dsubw"). A lone Nx=4 device failed at 55 to 65 °C with the well at 0.05 V and at 125 °C with the well at
+1.5 V or vcc (development deck, typical and slow cards), and a lone diode with that model card fails the same way.
+No solver option cured it (reltol, abstol, gmin, chgtol, itl4, trap). Every locked row must run at slow_hot on the
+kit's own models, so the bank now uses inversion-mode sg13_hv_nmos pairs, gates on the tank and source and drain on
+the tune line. A unit of eleven single-finger 1 µm / 0.45 µm devices a side gives 9.3 and 18.3 fF differential at
+typical (svaricap Nx=2: 8.8 and 17.7 fF) with the same control polarity, and it ran every transient from -40 to
+125 °C in 5 °C steps at typical and slow (varactor development bench).
+
+## RF card of the varactor unit
+The kit's rfmode=1 card gives the varactor an on-state Q of 10 to 13.5 at 39.5 GHz, the plain card about 27. With
+rfmode=1 and the tune lines tied straight to ideal sources, 10 of 166 bank transients stopped at the first time
+point at code 15. Magic's extraction carries no rfmode, so the drawn regen would be simulated on the plain card in
+any case. The product uses the plain card, and the tank's loaded Q over the codes is taken from the regen sweep on
+that card. Note that it is optimistic by the difference between the two cards' varactor losses.
+
+## Divider latches without the simulator aids
+With selft=0 and dtemp=5 removed from the latch HBTs, a plain .op of div2_fast alone at fast_cold printed "The
+temperature limiting function received NaN", and gmin stepping failed. The block bench (benches/div2_fast.sp) now
+starts from uic with a 150 ps supply ramp. An .ic on the bias line did not hold under uic (it sagged 90 mV with 5 pF
+and recovered over nanoseconds), so a replica unit sink holds the line through a bench switch until 300 ps, and a
+0.5 mA pulse into the master outputs after the ramp sets the latches one way. In the whole macro the bias cell's
+own operating-point hint is enough: the divide bench found its operating point at typical, at fast_cold, at
+3.465 V and in all ten mismatch samples with the kit's own HBT parameters.
+
+## div2_fast load resistors below the kit's minimum length
+The schematic's rppd loads had l = 0.46 µm, under the kit's 0.5 µm minimum, so the PCell drew 0.5 µm and LVS
+reported the size difference. The loads are now w = 2.1 µm, l = 0.5 µm (94.9 ohm against 94.5 ohm before).
+
+## Layout traps met on div2_fast and regen
+The first div2_fast layout had four pSD.b spacing errors between the row-end substrate ties and the HBTs, mended by
+moving the ties 1 µm out. The nmosHV PCell leaves its gate fingers unconnected, so the scripts add a poly strap.
+KLayout's LVS deck did not read port labels on Metal3 pin purpose 30/2, and they now sit on 30/25 with the pin box
+kept on 30/2. For MIM plates of 15 µm and wider the cmim cell insets its TopMetal1, so the top-plate tab runs 1 µm
+into the plate. LVS refuses a schematic that still holds cparasitic wire loads, so a block loses them once drawn.
+
+## Bias well drivers and ngain start-up
+The first well driver for tune0 settled in 168 to 188 ns, because of its 416 kohm load and that resistor's own
+capacitance. The loads are now 102 kohm (groups 0 to 2) and 51 kohm (group 3), and every group settles within
+112 ns at every corner (bias development bench). The first ngain had ratios of 0.59 and 1.59 at -40 and 125 °C
+against 0.6 and 1.7, and 37 PTAT units with a 13:11 PTAT-to-CTAT surplus now give 0.61 and 1.70. At power-up ngain
+rose to 4.3 times its final value at fast_cold, because the CTAT loop started after the PTAT core and the surplus
+ran on PTAT alone. The CTAT loop now has its own start-up kick, and two switches hold the surplus off until both
+loops run, then let it in over about 0.3 µs. The remaining overshoot is 1.58 times for 0.12 µs (bench startup).
+
+## Macro operating point lost again at fast_cold
+With ngain retuned to 0.65 and 2.2 times its 27 °C current at -40 and 125 °C, the macro found no operating point at
+fast_cold. ngspice printed "The temperature limiting function received NaN", and dynamic gmin, true gmin and source
+stepping all failed (bench divide). The old ngain cell passed in the same deck, so the higher cold tail current moved
+Newton's path onto a near-zero-current HBT. A 10 Gohm shunt from every node to ground (rshunt in the benches'
+simulator options, 100 pA at 1 V) lets the operating point converge, and the divide bench then divided at fast_cold.
+A gmin of 1e-10 worked as well. The shunt is a bench option and is not part of any netlist.
