@@ -22,9 +22,8 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - The RF port is tuned by a centre-tapped spiral (ip/spiral.spice) that resonates near 39.5 GHz with the
        feedback MIMs and the pair capacitances. The trim moves the resonance through a separate pair's
        diffusion capacitance.
-     - make regen-sweep (doc/regen_sweep.md), then rows trim_centre, band_76, band_82 and sensitivity. The sweep
-       shows a loaded Q near 7 and a trim reach of 3 % against ±10 %, so this finding is still open
-       (doc/design_notes.md).
+     - make regen-sweep (doc/regen_sweep.md), then rows trim_centre, band_76, band_82 and sensitivity. The first
+       sweep showed a trim reach of 3 % against ±10 %, so the trim became a varactor bank (D10).
    * - D2
      - Middle-of-run rounding with 1.6 GHz steps lands 1.43 GHz off, and 1.58 GHz with half a model step.
      - Serious
@@ -34,7 +33,7 @@ while the plan was read a second time, follow in the same form (R1 to R4).
    * - D3
      - PTAT current into rppd loads gives 0.78 times the swing at -40 °C, so the output falls to 233 mVpp.
      - Serious
-     - Every sink but regen's trim pair takes the temperature-flat nbias (bandgap over rppd).
+     - Every sink but regen's gain stages takes the temperature-flat nbias (bandgap over rppd).
      - Row swing at slow_cold and fast_cold (bench divide).
    * - D4
      - A short noiseless run judges the start, not the loop, so sensitivity passes where it should fail.
@@ -46,14 +45,14 @@ while the plan was read a second time, follow in the same form (R1 to R4).
    * - D5
      - The search waited 100 cycles against a 1 µs settling budget, so every window lost edges.
      - Serious
-     - The search waits 200 cycles. The settling of the trim current after the 7 to 8 step is measured on the
-       bias cell at each corner.
-     - The bias cell's development bench gives 20 ns or less at every corner (doc/datasheet.md). The settling of
-       regen itself and the search logic stand in signoff/pending.
+     - The search waits 200 cycles. The settling after the 7 to 8 step is measured at each corner.
+     - The bias cell's well lines settle within 154 ns with their real loads at every corner (bias development
+       bench). The settling of regen itself and the search logic stand in signoff/pending.
    * - D6
      - A die trimmed at 27 °C drifts to 76.4 GHz at 125 °C, so 82 GHz is not divided.
      - Serious
-     - The trim current is PTAT, so the trim pair's capacitance rises with temperature against the transit time.
+     - The tank is set by a varactor bank whose two states drift 1 to 2 % over temperature, and ngain holds the
+       loop gain, which set the band's centre in the first circuit.
      - A band run at the typical code at -40 and 125 °C. Not run yet; it stands in signoff/pending.
    * - D7
      - The CI budget did not close (206 to 700 CPU minutes).
@@ -83,9 +82,9 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Trimming the Gilbert tails changes loop gain as well as tuning, so a corner 6.5 % low loses sensitivity and
        the run of passing codes is off-centre.
      - Serious
-     - The Gilbert and TIA tails are fixed (nbias). The trim acts on a separate pair that loads the tank, whose
-       collectors are cascoded out of the loop.
-     - make regen-sweep at codes 0, 8 and 15 (doc/regen_sweep.md).
+     - The trim switches varactor capacitance only, and the loop pair drives the tank as a current, so the loop
+       gain does not follow the code (D11).
+     - make regen-sweep, loop gain at every code (doc/regen_sweep.md).
    * - R4
      - The input needs a DC block that exists only in the bench. A VCO at vcc - 1 V puts the input followers at
        1.64 V.
@@ -131,7 +130,8 @@ and the kit's model cards. No simulation was run for that review.
      - The feedback capacitors' share of the tank capacitance changes with the code, so the high codes have more
        loop gain and the picked code leans 2.5 GHz high.
      - Critical
-     - The loop gain at 39.5 GHz is held within ±5 % across the 16 codes.
+     - The feedback reaches the tank as a current from a loop pair instead of through coupling capacitors, so the
+       bank does not set the feedback factor, and the peak loop gain is held within ±5 % across the 16 codes.
      - make regen-sweep (loop gain across codes), then the model's H at all 16 codes and row trim_centre.
    * - D12
      - selft and dtemp are instance parameters that an extracted netlist does not carry, so once div2_fast is

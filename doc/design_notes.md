@@ -63,7 +63,7 @@ separate devices and larger amplifier loads (σ of 4.8 %). The larger devices cu
 loop bench). Long, narrow amplifier loads also pushed the core's input pair out of saturation at slow_hot, and
 W/L = 2 loads fixed that.
 
-## The trim barely moves the band (open)
+## The trim barely moves the band
 make regen-sweep at typical shows the least input at code 8 falling to 225 mVpp at 75 to 79 GHz, with the band at
 300 mVpp spanning 68.8 to 86.3 GHz (±11.3 %, against about ±4.5 % planned) and the curves of codes 0 and 15 only
 2.5 GHz apart (3.2 % in all, against ±10 %). An .ac of the tuned port with the loop opened at the feedback
@@ -72,15 +72,16 @@ codes 0 and 15. The trim pair's diffusion capacitance is worth about 8 fF per mA
 HBT on the port loads the tank, so a wider reach costs tens of milliamperes or the loop gain. Doubling the trim
 pair (Nx=10, 12 mA) widened the reach only to +2.9 % and -1.9 % and pulled the resonance to 34 GHz, so it was not
 kept. The sweep in doc/regen_sweep.md was run before the dividers' latch HBTs got their fixed self-heating rise
-(see below), which touches regen only through div2_fast's clock load. The trim element needs another form, for example a switched MIM or varactor bank on the port, before the
-search can centre the band. That change to the plan needs its own review.
+(see below), which touches regen only through div2_fast's clock load. The trim element needed another form. After its own review (D9 to D12) the trim pair was replaced by a switched
+varactor bank on the tuned port, which moves the tank's resonance by ±14.8 % from code 0 to code 15 at typical
+(regen sweep, loop measurement, schematic).
 
-## Regen loses the band at slow_hot (open)
+## Regen loses the band at slow_hot
 At slow_hot, code 8 does not divide 79 GHz at 400 mVpp at all (make regen-sweep, band centre search), while at
 fast_cold the band at 400 mVpp reaches beyond 55 and 110 GHz. The loop gain at 39.5 GHz follows the HBTs' transit
 time and the flat nbias tails, so it swings far more over the corners than the trim can take up. The divide and
-band benches fail at slow_hot for the same reason. A Gilbert tail that rises with temperature, and a tank with a
-higher loaded Q, are the two changes to try first.
+band benches fail at slow_hot for the same reason. regen's gain stages now take ngain, which rises about as T², and at slow_hot the macro divides 79 GHz down to
+180 mVpp (bench sensitivity, schematic, code 8).
 
 ## Operating point lost to NaN at -40 °C
 At fast_cold, and in some mismatch samples at typical, ngspice found no operating point for the macro. Its log
@@ -122,11 +123,13 @@ typical (svaricap Nx=2: 8.8 and 17.7 fF) with the same control polarity, and it 
 125 °C in 5 °C steps at typical and slow (varactor development bench).
 
 ## RF card of the varactor unit
-The kit's rfmode=1 card gives the varactor an on-state Q of 10 to 13.5 at 39.5 GHz, the plain card about 27. With
-rfmode=1 and the tune lines tied straight to ideal sources, 10 of 166 bank transients stopped at the first time
-point at code 15. Magic's extraction carries no rfmode, so the drawn regen would be simulated on the plain card in
-any case. The product uses the plain card, and the tank's loaded Q over the codes is taken from the regen sweep on
-that card. Note that it is optimistic by the difference between the two cards' varactor losses.
+The kit's rfmode=1 card gives the varactor an on-state Q of 10 to 13.5 at 39.5 GHz, the plain card about 27, because
+only the RF card models the channel's loss at that frequency. On the plain card the tank's loaded Q ran from 10.1 at
+code 0 to 6.5 at code 15, and the peak loop gain spread ±16 % across the codes (regen sweep, loop measurement,
+typical), against ±1.2 % on the RF card. The schematic therefore uses the RF card. With rfmode=1 and the tune lines
+tied straight to ideal sources, 10 of 166 bank transients stopped at the first time point at code 15 (varactor
+development bench), while with the bias cell's resistive well drivers every run passed. Magic's extraction carries no
+rfmode, so an extracted regen is simulated on the plain card, which overstates the bank's Q.
 
 ## Divider latches without the simulator aids
 With selft=0 and dtemp=5 removed from the latch HBTs, a plain .op of div2_fast alone at fast_cold printed "The
@@ -164,3 +167,25 @@ stepping all failed (bench divide). The old ngain cell passed in the same deck, 
 Newton's path onto a near-zero-current HBT. A 10 Gohm shunt from every node to ground (rshunt in the benches'
 simulator options, 100 pA at 1 V) lets the operating point converge, and the divide bench then divided at fast_cold.
 A gmin of 1e-10 worked as well. The shunt is a bench option and is not part of any netlist.
+
+## Coupling capacitors made the loop gain follow the code
+With the loop closed through the feedback MIMs onto the tank, the loop gain at each code's resonance rose 49 % from
+code 0 to code 15, because the MIMs' share of the tank capacitance changes with the bank (regen development bench,
+.ac, typical). Those MIMs were also below the kit's 7 µm minimum. The feedback now reaches the tank as a current from
+a loop pair whose collectors sit on tank_p and tank_n, fed from the followers through a 170 ohm level shift, and the
+peak loop gain holds within -1.7 and +0.7 % across the 16 codes at typical (regen sweep, loop measurement).
+
+## slow_cold short of loop gain
+With the loop pair at Nx=3 and a 4-unit tail, and the first ngain law (0.61 at -40 °C), slow_cold failed its least
+input (above 250 mVpp) and band_76, and the peak loop gain there was 1.97 against 3.81 at typical (regen loop
+measurement and benches sensitivity and band, schematic). The loop pair is now Nx=4 on an 8-unit tail and ngain gives
+0.66 at -40 °C. The least input at slow_cold is 133 mVpp. The larger pair's collector capacitance lowered the
+resonance by 0.8 %, and the spiral's inner diameter went from 32.5 to 32.8 µm to make up for it.
+
+## Bank wiring loads the drawn tank
+The drawn regen's extraction puts about 90 fF on each tank node from the varactor bank's wiring, 47 to 49 fF of it
+to the tune lines, mostly where each row's gate bar runs beside its source and drain comb. The schematic had budgeted
+5 fF. On the extracted netlist regen still divides at typical, but at slow_hot its tank holds near 1 mVpp (bench
+regen, signoff/regen.toml). This is open. Facing gate bars in alternate rows, shared-diffusion fingers or a wider gap
+between bar and comb would cut it, and the loop-gain budget must then carry what remains. Until then the macro rows
+simulate regen's schematic.
