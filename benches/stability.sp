@@ -2,9 +2,12 @@ Hatrex no-input bench: regen after the kick with no input, at the code of highes
 .param fin=79e9 ain=0
 .include include/macro.spice
 
+* code of highest peak loop gain at each corner, from the regen sweep's loop measurement
+.csparam idle_code = {corner_index == 1 ? 0 : corner_index == 2 ? 0 : corner_index == 3 ? 13 : 7}
+
 .control
-* code of highest loop gain at 39.5 GHz (make regen-sweep)
-alterparam code = 15
+let code_value = idle_code
+alterparam code = $&code_value
 reset
 tran 0.25p 3n
 

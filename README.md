@@ -146,7 +146,7 @@ from the netlists (benches/include/vce.inc).
 | divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current |
 | band | Macro at 76 and 82 GHz, 400 mVpp | band_76, band_82 |
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result | sensitivity |
-| stability | The plain deck benches/stability.sp (macro with no input after the kick, at code 15), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
+| stability | The plain deck benches/stability.sp (macro with no input after the kick, at each corner's code of highest peak loop gain), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
 | toggle (div2_fast.toml) | div2_fast alone at 39.5 GHz from emitter followers into its next stage's clock pairs, from uic | toggle |
 | regen (regen.toml) | regen alone at 79 GHz, 400 mVpp, from emitter followers | regen |
