@@ -3,9 +3,9 @@
 Hatrex is a divide-by-16 prescaler hard macro on IHP SG13G2 for a 77 to 81 GHz short-range automotive radar
 receiver. It takes the VCO's differential output from 76 to 82 GHz and hands the PLL's phase detector a
 differential signal near 5 GHz. The first stage is a regenerative (Miller) divider whose RF port is tuned by a
-centre-tapped spiral, followed by three static ECL dividers and an output buffer. A bias cell sets every tail
-current, and a 4-bit trim word on pins moves the regenerative stage's band so that it can be centred on 79 GHz
-die by die.
+centre-tapped spiral and a switched varactor bank, followed by three static ECL dividers and an output buffer. A
+bias cell sets every tail current, and a 4-bit trim word on pins switches the bank, so that the regenerative
+stage's band can be centred on 79 GHz die by die.
 
 ```
 make divide     # the macro at 79 GHz and 400 mVpp, typical corner, with its figures
@@ -13,7 +13,8 @@ make test       # unit tests, then signoff run on every configuration in signoff
 ```
 
 Both commands need the machine's own tools: `signoff` (the project's sign-off command), ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and GNU make. `.ci/run` installs the packages and runs
+IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE` (for the layouts), Python 3
+with pytest, and GNU make. `.ci/run` installs the packages and runs
 `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason.
 
@@ -31,29 +32,32 @@ failing item stands in signoff/pending with its reason.
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of this
-tree. The whole CI run took about 12 minutes on the 8-core machine (doc/run_times.md has each bench run).
-Every transistor figure is from the schematic with estimated wire loads, because no block is drawn yet. The model, trim and logic rows are not measured, because the
-model, the trim search and its logic are not built. All rows are at the nominal trim code 8, since no search has
-picked a code yet. signoff/pending lists every row that is not met and every part that is not built, with its
-reason, so the verdict is SIGNOFF OPEN.
+The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of this tree.
+Every transistor figure is from the schematic, at the nominal trim code 8, with the drawn div2_fast simulated from
+its extracted netlist (capacitance only) and every other block from its schematic. signoff marks a row "met on the
+schematic" while any listed block is a schematic. regen is drawn and passes DRC, LVS and extraction in
+signoff/regen.toml, but its extracted netlist does not divide at slow_hot yet, so the macro rows still simulate its
+schematic (signoff/pending, doc/design_notes.md). The model, trim and logic rows are not measured, because the model,
+the trim search and its logic are not built. signoff/pending lists every row that is not met and every part that is
+not built, with its reason, so the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divides by 16 at 79 GHz and 400 mVpp, typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 0 |  | slow_hot | 0 | 16 | missed on the schematic |
-| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 0 |  | slow_hot | 0 | 16 | missed on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 0 |  | slow_hot | 0 | 16 | missed on the schematic |
-| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 |  | mVpp |  |  |  | not measured |
-| Differential output swing into 100 fF (transistors) | at least 300 |  | mVpp |  |  |  | not measured |
-| Output duty cycle (transistors) | at least 45, at most 55 |  | % |  |  |  | not measured |
-| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.414 | % | typical sample 7 | 49.832 | 50.414 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3573 | V | fast_cold | 1.2684 | 1.3573 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.363 | V | slow_cold vdd=3.465 | 1.2822 | 1.363 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 73.843 | mA | typical | 73.843 | 73.843 | met on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | fast_cold | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | fast_cold | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | fast_cold | 16 | 16 | met on the schematic |
+| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 179.69 | mVpp | slow_hot | 46.875 | 179.69 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 618.98 | mVpp | slow_hot | 618.98 | 681.72 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 49.998 | % | slow_cold | 49.998 | 50.001 | met on the schematic |
+| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.44 | % | typical sample 9 | 49.667 | 50.44 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.4101 | V | fast_cold | 1.3158 | 1.4101 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4101 | V | fast_cold vdd=3.465 | 1.3209 | 1.4101 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 63.402 | mA | typical | 63.402 | 63.402 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
-| Regenerative stage output with no input after a kick, highest trim code (transistors) | at most 10 | 0.1613 | mVpp | fast_cold | 0.05571 | 0.1613 | met on the schematic |
-| Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.014 | us | slow_cold | 2.2945 | 4.014 | met on the schematic |
+| Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.1181 | mVpp | fast_cold | 0.05106 | 0.1181 | met on the schematic |
+| Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7812 | us | slow_cold | 2.4848 | 4.7812 | met on the schematic |
 | Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 |  | GHz |  |  |  | not measured |
 | Trim search duration (model and logic) | at most 200 |  | us |  |  |  | not measured |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 |  |  |  |  |  | not measured |
@@ -66,17 +70,12 @@ reason, so the verdict is SIGNOFF OPEN.
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | Timing derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
+| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 9 | 16 | 16 | met on the schematic |
 
-The TIA row reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -3 dB
-at low frequency, falling from 10 GHz), so it cannot ring. The stage works more as a resistively loaded amplifier
-than as a high-gain transimpedance loop. Rows with no worst value had no figure at slow_hot, where the macro does not divide. At the other three corners the
-same run gives a least input of 219 (typical), 258 (slow_cold) and 102 mVpp (fast_cold), an output swing of 653,
-638 and 682 mVpp, and a duty cycle of 49.99 to 50.00 % (doc/datasheet.md).
-
-The regenerative stage is short of its plan at two corners and in its trim. At slow_hot it does not divide
-79 GHz at 400 mVpp at code 8, and at slow_cold its least input is 258 mVpp. The trim moves its band by only 3 % in
-all, against ±10 %, so the search could not centre it (doc/regen_sweep.md, doc/design_notes.md). Other figures
-from development benches of single blocks, not from sign-off runs, are in doc/design_notes.md.
+The TIA row reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -3 to -8 dB
+at low frequency), so it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run
+there. Per corner, the least input at 79 GHz is 86 (typical), 133 (slow_cold), 180 (slow_hot) and 47 mVpp
+(fast_cold), and the output swing 653, 638, 619 and 682 mVpp.
 
 ## Ports
 
@@ -167,6 +166,7 @@ at 79 GHz and at the band centre, every corner and at -40 and 125 °C). Its resu
 | doc/datasheet.md | Operating conditions and characteristics at each corner |
 | doc/design_review.rst | Findings of the plan's review, each with its fix and the run that covers it |
 | doc/design_notes.md | Design failures met on the way, with cause and fix |
-| doc/regen_sweep.md | Regen's sensitivity curve and band centres, against the trim budgets |
-| doc/run_times.md | Measured CPU time of each bench |
+| doc/regen_sweep.md | Regen's tank and band against the tank and trim budgets (make regen-sweep) |
+| doc/crossed_corners.md | Each block's shortest bench at the crossed corners (make crossed) |
+| doc/run_times.md | Measured wall time of each bench run |
 | signoff/pending | Every row not met and every part not built, with its reason |

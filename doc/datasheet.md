@@ -1,9 +1,10 @@
 # Hatrex datasheet
 
 Hatrex divides a 76 to 82 GHz differential input by 16 and drives about 5 GHz into 100 fF per pin. It runs from
-one 3.3 V supply at -40 to 125 °C on IHP SG13G2. The figures below are from the schematic with estimated wire
-loads, at the nominal trim code 8, from the sign-off run whose table is in the README (`.ci/run` on a clean clone). No block is drawn yet, and
-no figure is from an extracted layout or from the model.
+one 3.3 V supply at -40 to 125 °C on IHP SG13G2. The figures below come from the sign-off run whose table is in the
+README (`.ci/run` on a clean clone), at the nominal trim code 8, because no trim search has picked a code yet. They
+are from the schematic, with the drawn div2_fast simulated from its extracted netlist (capacitance only) and every
+other block from its schematic. No figure is from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -14,34 +15,57 @@ no figure is from an extracted layout or from the model.
 | Trim pin high level | 1.08 | 1.2 | 1.32 | V |
 | Input frequency | 76 | 79 | 82 | GHz |
 
-## Characteristics at code 8 (schematic)
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vcc, vss | supply | 3.3 V ±5 % | One supply; the top cell holds 9.6 pF of MIM decoupling |
+| in_p, in_n | input | any DC level, AC-coupled on chip | VCO input, 100 ohm differential termination |
+| out_p, out_n | output | collector level, vcc - 0.1 to 0.5 V | Divided output, about 5 GHz, 100 fF per pin |
+| trim0 to trim3 | input | 1.2 V CMOS | Trim code, trim0 is the LSB, code 8 is nominal, a higher code moves the band up |
+
+## Characteristics at code 8 (schematic, div2_fast extracted)
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold | Unit |
 |---|---|---|---|---|---|
-| Division ratio at 79 GHz, 400 mVpp | 16 | 16 | no division | 16 | |
-| Division ratio at 76 and 82 GHz, 400 mVpp | 16, 16 | 16, 16 | no division | 16, 16 | |
-| Least input at 79 GHz | 219 | 258 | above 500 | 102 | mVpp |
-| Output swing into 100 fF | 653 | 638 | no division | 682 | mVpp |
-| Output duty cycle | 49.99 | 49.99 | no division | 50.00 | % |
-| Largest HBT collector-emitter voltage | 1.29 | 1.33 | 1.27 | 1.36 | V |
-| Supply current | 73.8 | | | | mA |
-| Bias start-up after a 1 µs supply ramp | 2.7 | 4.0 | 3.2 | 2.3 | µs |
+| Division ratio at 79 GHz, 400 mVpp | 16 | 16 | 16 | 16.0002 | |
+| Division ratio at 76 and 82 GHz, 400 mVpp | 16, 16 | 16, 15.9999 | 16, 15.9999 | 16.0002, 15.9998 | |
+| Least input at 79 GHz | 86 | 133 | 180 | 47 | mVpp |
+| Output swing into 100 fF | 653 | 638 | 619 | 682 | mVpp |
+| Output duty cycle | 50.00 | 50.00 | 50.00 | 50.00 | % |
+| Largest HBT collector-emitter voltage | 1.32 | 1.39 | 1.33 | 1.41 | V |
+| Largest HBT collector-emitter voltage at 3.465 V | 1.32 | 1.40 | 1.36 | 1.41 | V |
+| Supply current | 63.4 | | | | mA |
+| Least phase margin of the bias loops | 61.7 | 63.3 | 64.5 | 57.1 | deg |
+| Regen output with no input after the kick | 0.09 | 0.09 | 0.05 | 0.12 | mVpp |
+| Bias start-up after a 1 µs supply ramp | 3.7 | 4.8 | 4.4 | 2.5 | µs |
 
-The duty cycle over ten mismatch samples at typical is 49.8 to 50.4 %. The largest collector-emitter voltage at
-3.465 V over all corners is 1.36 V (slow_cold). With no input, regen's own output stays below 0.2 mVpp after the
-kick. Its output pins then carry 5 to 13 mVpp of the first static divider's free-running clock pair (about 65 GHz
-at typical), and the output pins of the macro show that divider's own division of it.
+Over ten mismatch samples at typical the macro divides by 16 in every sample, with a duty cycle of 49.7 to 50.4 %.
+The least input is measured by a six-step bisection on regen's envelope, so each figure carries a step of about
+8 mVpp.
 
 ## Input
 
 The inputs are AC-coupled on chip through 1 pF, so the VCO may drive them at any DC level. The 2 x 48 ohm
-termination gives an S11 of -10.6 dB at typical over 76 to 82 GHz, -12.5 dB at fast_cold, and -9.7 and -8.8 dB
-at slow_cold and slow_hot (development bench of inbuf, .ac).
+termination gave an S11 of -10.6 dB at typical over 76 to 82 GHz in the first circuit's inbuf development bench
+(.ac), -12.5 dB at fast_cold, and -9.7 and -8.8 dB at slow_cold and slow_hot. inbuf has not changed since.
 
 ## Trim
 
-Code 8 is nominal, and trim0 is the LSB. The regen trim current is I8 (16 + 2 code)/32, monotonic at every corner,
-and it settles within 20 ns after the 7 to 8 step (development bench of the bias cell). The band moves by only
-about 2.5 GHz between codes 0 and 15 at typical, so the trim cannot yet centre the band (doc/regen_sweep.md).
+Code 8 is nominal and trim0 is the LSB. Each bit k switches a varactor group of 2^k units on the tank: with the bit
+high its well line tune<k> stays at vcc and the group is at its least capacitance, so a higher code moves the band
+up. The tank's resonance moves from 35.0 GHz at code 0 to 47.2 GHz at code 15 at typical (±14.8 %). It rises with
+the code in each of ten mismatch samples, whose least step is 0.53 to 0.54 GHz (make regen-sweep, loop measurement,
+schematic). The
+well lines settle within 154 ns after a code change with their real loads (bias development bench). No trim search
+has picked a code yet, so every figure above is at code 8.
 
-![Least input against frequency at codes 0, 8 and 15, typical, schematic](regen_sweep.png)
+![Twice the tank resonance against trim code at each corner, schematic](regen_sweep.png)
+
+## Layout
+
+regen (174 x 126 µm) and div2_fast (82 x 54 µm) are drawn, and each passes DRC with zero errors, LVS and
+capacitance-only extraction in its own configuration. The extraction gives no line inductance. The spiral stays
+outside the drawn core as its modelled cell.
+
+![regen layout](regen_layout.png) ![div2_fast layout](div2_fast_layout.png)
