@@ -36,8 +36,9 @@ The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/
 Every transistor figure is from the schematic, at the nominal trim code 8, with the drawn div2_fast simulated from
 its extracted netlist (capacitance only) and every other block from its schematic. signoff marks a row "met on the
 schematic" while any listed block is a schematic. regen is drawn and passes DRC, LVS and extraction in
-signoff/regen.toml, but its extracted netlist does not divide at slow_hot yet, so the macro rows still simulate its
-schematic (signoff/pending, doc/design_notes.md). The model, trim and logic rows are not measured, because the model,
+signoff/regen.toml, and its extracted netlist divides there at typical and slow_hot. At the cold corners those runs
+did not finish within the bench's 20 minutes, so the macro rows still simulate regen's schematic (signoff/pending,
+doc/design_notes.md). The model, trim and logic rows are not measured, because the model,
 the trim search and its logic are not built. signoff/pending lists every row that is not met and every part that is
 not built, with its reason, so the verdict is SIGNOFF OPEN.
 

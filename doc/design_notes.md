@@ -185,7 +185,14 @@ resonance by 0.8 %, and the spiral's inner diameter went from 32.5 to 32.8 µm t
 ## Bank wiring loads the drawn tank
 The drawn regen's extraction puts about 90 fF on each tank node from the varactor bank's wiring, 47 to 49 fF of it
 to the tune lines, mostly where each row's gate bar runs beside its source and drain comb. The schematic had budgeted
-5 fF. On the extracted netlist regen still divides at typical, but at slow_hot its tank holds near 1 mVpp (bench
-regen, signoff/regen.toml). This is open. Facing gate bars in alternate rows, shared-diffusion fingers or a wider gap
-between bar and comb would cut it, and the loop-gain budget must then carry what remains. Until then the macro rows
-simulate regen's schematic.
+5 fF. With the smaller loop pair and the first ngain law, the extracted regen held its tank near 1 mVpp at slow_hot
+(bench regen). With the final netlist and ngain law it divides there, with 141 mVpp on the tank, and at typical with
+232 mVpp (signoff/regen.toml, clean-clone run). Facing gate bars in alternate rows, shared-diffusion fingers or a
+wider gap between bar and comb would cut the extra capacitance, which is still open.
+
+## Extracted regen too slow at the cold corners
+The extracted regen holds 330 single-finger varactor devices, each with its own wiring, against ten instances in
+the schematic. Its block bench ran past 20 minutes at slow_cold and fast_cold and was stopped there, while typical
+and slow_hot finished (signoff/regen.toml, clean-clone run). For the same reason the macro benches still simulate
+regen's schematic. Drawing each group as multi-finger devices with shared diffusion would cut both the device count
+and the wiring.
