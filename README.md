@@ -73,6 +73,11 @@ not built, with its reason, so the verdict is SIGNOFF OPEN.
 | Timing derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 9 | 16 | 16 | met on the schematic |
 
+The no-input row in this table ran at code 15. The deck now runs each corner at its code of highest peak loop gain
+(regen sweep), which gave 0.048 to 0.119 mVpp at the four corners in `signoff sim` runs after this one. The whole
+`.ci/run` took about 46 minutes on the 8-core machine, with the regen sweep and the crossed corners running beside
+it. The extracted regen's cold-corner runs stop at their 20-minute limit, which sets about half of that.
+
 The TIA row reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -3 to -8 dB
 at low frequency), so it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run
 there. Per corner, the least input at 79 GHz is 86 (typical), 133 (slow_cold), 180 (slow_hot) and 47 mVpp
