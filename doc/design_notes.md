@@ -196,3 +196,13 @@ the schematic. Its block bench ran past 20 minutes at slow_cold and fast_cold an
 and slow_hot finished (signoff/regen.toml, clean-clone run). For the same reason the macro benches still simulate
 regen's schematic. Drawing each group as multi-finger devices with shared diffusion would cut both the device count
 and the wiring.
+
+## Band at 300 mVpp far wider than the trim's reach
+The first regen sweep of the varactor-trimmed regen at typical (make regen-sweep, edges at typical only, schematic)
+puts code 8's band at 300 mVpp from 60.4 to 96.9 GHz (±23 %), and its least input at 79 GHz at 84 mVpp. The tank's
+resonance moves ±14.8 % over the codes, so every code divides 79 GHz at 300 mVpp, the passing run is not bounded on
+either side, and the search will return the middle code. The band centre of code 8 at 400 mVpp is 78.7 GHz at
+typical, within 1.5 GHz of 79 GHz, which is the second leg the plan allows for. The loop gain that the slow corners
+need (least input 133 and 180 mVpp at slow_cold and slow_hot) makes typical and fast_cold far more sensitive than the
+selectivity budget wants. This is open for the trim search. The sweep's band edges at the other corners and at -40
+and 125 °C were not run in that pass, because the edges at one corner take about 70 CPU minutes.
