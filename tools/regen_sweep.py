@@ -171,20 +171,12 @@ def least_input(folder, fin, code, tag):
 
 def cut_rf_pair(netlist):
     """The netlist with the bases of regen's RF pair moved off the tuned port onto their own nodes."""
-    body = re.search(r"(?ims)^\.subckt\s+regen\b.*?^\.ends\b", netlist)
-    if not body:
-        raise SweepError("the netlist has no subcircuit regen")
-    lines = body[0].splitlines()
-    for device, (port, base) in RF_PAIR.items():
-        hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
-        if len(hits) != 1:
-            raise SweepError(f"regen has {len(hits)} devices named {device}")
-        words = lines[hits[0]].split()
-        if len(words) < 5 or words[2].lower() != port:
-            raise SweepError(f"{device} does not take its base from {port}")
-        words[2] = base
-        lines[hits[0]] = " ".join(words)
-    return netlist.replace(body[0], "\n".join(lines))
+    try:
+        for device, (port, base) in RF_PAIR.items():
+            netlist = stability.move_node(netlist, "regen", device, port, base)
+    except stability.BadInput as error:
+        raise SweepError(str(error)) from None
+    return netlist
 
 
 def resonance(gains):
@@ -226,12 +218,10 @@ def loop(folder, codes):
     """Per code: (resonance Hz, loaded Q, peak |T|, |T| at LOOP_GHZ)."""
     netlist = cut_rf_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text = LOOP.format(macro=MACRO, hold=QUAD_HOLD, minus_hold=-QUAD_HOLD, codes=" ".join(map(str, codes)))
-    deck = folder / "loop.sp"
-    deck.write_text(f"* loop\n.include {os.environ['SIGNOFF_HEADER']}\n{netlist}\n{text}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / "loop.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?im)^\s*error|timestep too small", done.stdout + done.stderr):
-        raise SweepError(f"ngspice failed on {deck}")
+    try:
+        stability.simulate(folder, "loop", f"{netlist}\n{text}")
+    except stability.BadInput as error:
+        raise SweepError(str(error)) from None
     found = {}
     for code in codes:
         try:

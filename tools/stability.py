@@ -102,22 +102,27 @@ def cut(netlist):
     return netlist.replace(body[0], mended)
 
 
-def cut_bias(netlist, loop):
-    """The netlist with the gate of the bias loop's driver moved from the amplifier output to a cut node."""
-    device, driver = BIAS_LOOPS[loop]
-    body = re.search(r"(?ims)^\.subckt\s+bias\b.*?^\.ends\b", netlist)
+def move_node(netlist, cell, device, old, new, position=2):
+    """The netlist with one terminal of a device in a subcircuit moved from node old to node new."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", netlist)
     if not body:
-        raise BadInput("the netlist has no subcircuit bias")
+        raise BadInput(f"the netlist has no subcircuit {cell}")
     lines = body[0].splitlines()
     hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
     if len(hits) != 1:
-        raise BadInput(f"bias has {len(hits)} devices named {device}")
+        raise BadInput(f"{cell} has {len(hits)} devices named {device}")
     words = lines[hits[0]].split()
-    if len(words) < 6 or words[2].lower() != driver:
-        raise BadInput(f"{device} is not gated by {driver}")
-    words[2] = f"{driver}_cut"
+    if len(words) < 5 or words[position].lower() != old:
+        raise BadInput(f"{device} is not on {old}")
+    words[position] = new
     lines[hits[0]] = " ".join(words)
     return netlist.replace(body[0], "\n".join(lines))
+
+
+def cut_bias(netlist, loop):
+    """The netlist with the gate of the bias loop's driver moved from the amplifier output to a cut node."""
+    device, driver = BIAS_LOOPS[loop]
+    return move_node(netlist, "bias", device, driver, f"{driver}_cut")
 
 
 def least(margins):
