@@ -5,16 +5,22 @@ PORTS := vcc 0 in_p in_n out_p out_n trim0 trim1 trim2 trim3
 CORNERS := typical,slow_cold,slow_hot,fast_cold
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 LAYOUTS := build/gds/div2_fast.gds build/gds/regen.gds
+EXTRACTED := build/extracted/div2_fast_merged.spice build/extracted/regen_merged.spice
 
 .PHONY: all generated divide test unit signoff pending regen-sweep crossed pictures clean
 
-all: benches/include/vce.inc $(LAYOUTS)
+all: benches/include/vce.inc $(LAYOUTS) $(EXTRACTED)
 
 # drawn core, from the klayout.db scripts
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/output.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
 	mkdir -p build/gds
 	$(KLAYOUT) $< $@
+
+# extracted core: Magic's netlist from signoff extract, its parallel MOS fingers then merged into one instance each
+build/extracted/%_merged.spice: build/gds/%.gds tools/merge_parallel.py
+	signoff extract -D merged= signoff/$*.toml $*
+	python3 tools/merge_parallel.py build/extracted/$*.spice $@
 
 # layout pictures for doc/
 pictures:
