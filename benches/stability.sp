@@ -2,8 +2,9 @@ Hatrex no-input bench: regen after the kick with no input, at the code of highes
 .param fin=79e9 ain=0
 .include include/macro.spice
 
-* code of highest peak loop gain at each corner, from the regen sweep's loop measurement
-.csparam idle_code = {corner_index == 1 ? 0 : corner_index == 2 ? 0 : corner_index == 3 ? 13 : 7}
+* code of highest peak loop gain, from the regen sweep's loop measurement on the extracted regen: code 0 at all four
+* corners (the peak loop gain falls with the code, because the tank's loaded Q does)
+.csparam idle_code = 0
 
 .control
 let code_value = idle_code

@@ -122,7 +122,8 @@ and the kit's model cards. No simulation was run for that review.
      - The band formula overstated the selectivity. The first tank's Q of 7 predicted ±6.3 % at 300 mVpp and it
        measured ±11.3 %, so the passing run is not bounded and the search lands 2.4 GHz off.
      - Critical
-     - The trim switches capacitance: a binary-weighted bank of sg13_hv_svaricap groups on the tuned port, with
+     - The trim switches capacitance: a binary-weighted bank of inversion-mode sg13_hv_nmos varactor groups on
+       the tuned port (sg13_hv_svaricap stops ngspice's transient at some temperatures, doc/design_notes.md), with
        a reach of ±13 % or more. The band budget is set on measured closed-loop band edges.
      - make regen-sweep (band edges at 300 and 400 mVpp at codes 0, 8 and 15 at each corner, and whether the
        reach exceeds the half band plus the offset), then row trim_centre.

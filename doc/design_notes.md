@@ -128,8 +128,9 @@ only the RF card models the channel's loss at that frequency. On the plain card 
 code 0 to 6.5 at code 15, and the peak loop gain spread ±16 % across the codes (regen sweep, loop measurement,
 typical), against ±1.2 % on the RF card. The schematic therefore uses the RF card. With rfmode=1 and the tune lines
 tied straight to ideal sources, 10 of 166 bank transients stopped at the first time point at code 15 (varactor
-development bench), while with the bias cell's resistive well drivers every run passed. Magic's extraction carries no
-rfmode, so an extracted regen is simulated on the plain card, which overstates the bank's Q.
+development bench), while with the bias cell's resistive well drivers every run passed. The extracted netlist keeps
+rfmode=1 on the drawn varactors (build/extracted/regen.spice from signoff extract), so the drawn bank is simulated on
+the RF card too.
 
 ## Divider latches without the simulator aids
 With selft=0 and dtemp=5 removed from the latch HBTs, a plain .op of div2_fast alone at fast_cold printed "The
@@ -183,19 +184,34 @@ measurement and benches sensitivity and band, schematic). The loop pair is now N
 resonance by 0.8 %, and the spiral's inner diameter went from 32.5 to 32.8 µm to make up for it.
 
 ## Bank wiring loads the drawn tank
-The drawn regen's extraction puts about 90 fF on each tank node from the varactor bank's wiring, 47 to 49 fF of it
-to the tune lines, mostly where each row's gate bar runs beside its source and drain comb. The schematic had budgeted
+The drawn regen's extraction puts about 90 fF on each tank node from its wiring, 47 to 49 fF of it to the tune lines,
+mostly where each row's gate bar runs beside its source and drain comb, and 36 fF to vss. The schematic had budgeted
 5 fF. With the smaller loop pair and the first ngain law, the extracted regen held its tank near 1 mVpp at slow_hot
-(bench regen). With the final netlist and ngain law it divides there, with 141 mVpp on the tank, and at typical with
-232 mVpp (signoff/regen.toml, clean-clone run). Facing gate bars in alternate rows, shared-diffusion fingers or a
-wider gap between bar and comb would cut the extra capacitance, which is still open.
+(bench regen). The extracted devices carry pre_layout=0, which takes the kit's estimated overlap and fringe
+capacitance out of the varactor model (lov and cfrw in the kit's MOS parameters) because the extraction supplies it,
+and that estimate is larger than what Magic finds: on the extracted netlist every code resonated 6 to 7 % higher than
+on the schematic (regen sweep, loop measurement: code 0 at 37.3 against 35.0 GHz, code 8 at 43.6 against 40.1 GHz at
+typical). See the next two notes for what that did and how it was met.
 
 ## Extracted regen too slow at the cold corners
-The extracted regen holds 330 single-finger varactor devices, each with its own wiring, against ten instances in
-the schematic. Its block bench ran past 20 minutes at slow_cold and fast_cold and was stopped there, while typical
-and slow_hot finished (signoff/regen.toml, clean-clone run). For the same reason the macro benches still simulate
-regen's schematic. Drawing each group as multi-finger devices with shared diffusion would cut both the device count
-and the wiring.
+The extracted regen holds 428 MOS fingers, 330 of them single-finger varactors, against 21 MOS instances in the
+schematic. Its block bench ran past 20 minutes at slow_cold and fast_cold and was stopped there, while typical
+and slow_hot finished (signoff/regen.toml, clean-clone run), and 0.1 ns of the slow_cold run took 49 s against
+2.3 s for the schematic. Every finger of a group shares its four nets and its parameters with the others, so
+tools/merge_parallel.py writes each such set as one instance with m set to their count, and the drawn blocks are
+simulated from that merged netlist (the extracted key of each drawn cell). The merge changes no net and no wiring
+capacitance: at typical the merged netlist gave a tank of 231.61 mVpp against 231.61 mVpp unmerged, and its 4 ns
+run took 27 s, where 0.1 ns of the unmerged run took 24 s (regen bench, 428 fingers written as 42 instances).
+
+## Extracted regen did not divide at slow_cold
+Once the merged netlist let the cold corners finish, the extracted regen did not divide at slow_cold: its tank held
+1.8 mVpp at 79 GHz and also at 64, 70 and 74 GHz, where the schematic held 235 mVpp (regen bench, spiral inner
+diameter 32.8 um). The loop measurement showed why: code 8 resonated at 44.0 GHz with a peak loop gain of 2.1 and a
+loop gain at 39.5 GHz of 1.45, against 40.4 GHz, 3.06 and 2.95 on the schematic (regen sweep, loop measurement, slow_cold). The spiral's inner
+diameter went from 32.8 to 38 um, 18 % more inductance by its model. Code 8 now resonates at 39.7 to 40.4 GHz at
+all four corners of the extracted regen, and the extracted regen divides at all four (tank 177 mVpp at slow_cold,
+439 mVpp at fast_cold; signoff/regen.toml, regen bench). The schematic alone now resonates lower than the drawn block,
+and its figures are no longer the ones to centre on.
 
 ## Band at 300 mVpp far wider than the trim's reach
 The first regen sweep of the varactor-trimmed regen at typical (make regen-sweep, edges at typical only, schematic)
