@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+import output
+
 kit = os.path.join(os.environ["KLAYOUT_PATH"], "python")
 sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -224,17 +226,4 @@ for net, group in PORTS:
     box("m3pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     top.shapes(layer["m3pin"]).insert(db.DText(net, db.DTrans(x, y)))
 
-options = db.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(sys.argv[1], options)
-
-# picture for the docs
-if len(sys.argv) > 2:
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(sys.argv[1], True)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 580)
+output.write(layout, sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None, (900, 580))

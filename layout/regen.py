@@ -5,6 +5,8 @@ from itertools import combinations
 
 import klayout.db as db
 
+import output
+
 kit = os.path.join(os.environ["KLAYOUT_PATH"], "python")
 sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -494,17 +496,4 @@ for metal, shapes in wires.items():
         if net_one != net_other and one.enlarged(0.105, 0.105).overlaps(other.enlarged(0.105, 0.105)):
             sys.exit(f"{metal}: {net_one} at {one} meets {net_other} at {other}")
 
-options = db.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(sys.argv[1], options)
-
-# picture for the docs
-if len(sys.argv) > 2:
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(sys.argv[1], True)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 700)
+output.write(layout, sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None, (900, 700))

@@ -59,10 +59,15 @@ def test_missing_and_garbled_files_fail(tmp_path):
 
 
 def test_cut_needs_both_resistors():
-    netlist = ".subckt regen a b\nxrfp tp op vss rppd w=2u l=2u\nxrfn tn on vss rppd w=2u l=2u\n.ends regen\n"
-    assert "xrfp tp cut_p" in stability.cut(netlist) and "xrfn tn cut_n" in stability.cut(netlist)
+    netlist = ".subckt regen a b\nxrfp tp op vss rppd w=2u l=2u\nX21 on tn vss rppd l=4.4u w=2u b=0\n.ends regen\n"
+    cut = stability.cut(netlist)
+    assert "xrfp tp cut_p vss rppd" in cut and "X21 cut_n tn vss rppd" in cut
     with pytest.raises(stability.BadInput):
-        stability.cut(netlist.replace("xrfn tn on", "xrfn on tn"))
+        stability.cut(netlist.replace("X21 on tn", "X21 on tx"))
+    with pytest.raises(stability.BadInput):
+        stability.cut(netlist.replace(".ends", "xextra tp op vss rppd w=2u l=2u\n.ends"))
+    with pytest.raises(stability.BadInput):
+        stability.cut(netlist.replace(".subckt regen", ".subckt other"))
 
 
 def single_ended_runs(gm, r_driver, c_driver, r_load, frequencies):

@@ -66,18 +66,14 @@ iinj_n 0 xdut.xregen.base_n dc 0 ac {{u-1}}
 set wr_singlescale
 foreach code {codes}
   alterparam code = $code
-  alterparam u = 1
-  reset
-  ac lin 241 20e9 60e9
-  let vdiff = (v(xdut.xregen.base_p) - v(xdut.xregen.base_n))/2
-  let idiff = (i(vinj_p) - i(vinj_n))/2
-  wrdata loop_c{{$code}}_1.txt vdiff idiff
-  alterparam u = 0
-  reset
-  ac lin 241 20e9 60e9
-  let vdiff = (v(xdut.xregen.base_p) - v(xdut.xregen.base_n))/2
-  let idiff = (i(vinj_p) - i(vinj_n))/2
-  wrdata loop_c{{$code}}_2.txt vdiff idiff
+  foreach u 1 0
+    alterparam u = $u
+    reset
+    ac lin 241 20e9 60e9
+    let vdiff = (v(xdut.xregen.base_p) - v(xdut.xregen.base_n))/2
+    let idiff = (i(vinj_p) - i(vinj_n))/2
+    wrdata loop_c{{$code}}_u{{$u}}.txt vdiff idiff
+  end
   destroy all
 end
 .endc
@@ -225,7 +221,7 @@ def loop(folder, codes):
     found = {}
     for code in codes:
         try:
-            gains = stability.loop_gain(stability.read(folder / f"loop_c{code}_1.txt"), stability.read(folder / f"loop_c{code}_2.txt"))
+            gains = stability.loop_gain(stability.read(folder / f"loop_c{code}_u1.txt"), stability.read(folder / f"loop_c{code}_u0.txt"))
         except stability.BadInput as error:
             raise SweepError(f"code {code}: {error}") from None
         found[code] = (*resonance(gains), gain_at(gains, LOOP_GHZ * 1e9))

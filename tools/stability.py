@@ -15,7 +15,8 @@ import sys
 from pathlib import Path
 
 
-CUTS = {"xrfp": ("tp", "op", "cut_p"), "xrfn": ("tn", "on", "cut_n")}
+# the TIA feedback resistors, each from an output to a base, and the node that its base end moves to
+CUTS = [("tp", "op", "cut_p"), ("tn", "on", "cut_n")]
 
 # bias loop, the device whose gate is cut, and the amplifier output that drives it
 BIAS_LOOPS = {"core": ("xn_amp1_drive", "amp1_out"), "ctat": ("xn_amp2_drive", "amp2_out")}
@@ -82,24 +83,23 @@ class BadInput(Exception):
 
 
 def cut(netlist):
-    """The netlist with regen's feedback resistors ending on the cut nodes instead of the TIA bases."""
-    found = set()
-
-    def mend(match):
-        name, first, second = match[1], match[2], match[3]
-        output, base, cut_node = CUTS[name.lower()]
-        if (first.lower(), second.lower()) != (output, base):
-            raise BadInput(f"{name} runs {first}-{second}, not {output}-{base}")
-        found.add(name.lower())
-        return f"{name} {first} {cut_node}"
-
+    """The netlist with regen's feedback resistors ending on the cut nodes instead of the TIA bases. Each is found as
+    the one rppd in regen between a TIA output and its base, in either order, because the extracted netlist keeps no
+    resistor names."""
     body = re.search(r"(?ims)^\.subckt\s+regen\b.*?^\.ends\b", netlist)
     if not body:
         raise BadInput("the netlist has no subcircuit regen")
-    mended = re.sub(r"(?im)^(xrf[pn])\s+(\S+)\s+(\S+)", mend, body[0])
-    if found != set(CUTS):
-        raise BadInput(f"regen's feedback resistors {', '.join(sorted(set(CUTS) - found))} were not found")
-    return netlist.replace(body[0], mended)
+    lines = body[0].splitlines()
+    for output, base, cut_node in CUTS:
+        hits = [index for index, line in enumerate(lines)
+                if len(line.split()) > 4 and line.split()[4].lower() == "rppd"
+                and sorted(word.lower() for word in line.split()[1:3]) == sorted((output, base))]
+        if len(hits) != 1:
+            raise BadInput(f"regen has {len(hits)} rppd resistors between {output} and {base}, not one")
+        words = lines[hits[0]].split()
+        words[1 if words[1].lower() == base else 2] = cut_node
+        lines[hits[0]] = " ".join(words)
+    return netlist.replace(body[0], "\n".join(lines))
 
 
 def move_node(netlist, cell, device, old, new, position=2):
@@ -108,7 +108,8 @@ def move_node(netlist, cell, device, old, new, position=2):
     if not body:
         raise BadInput(f"the netlist has no subcircuit {cell}")
     lines = body[0].splitlines()
-    hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
+    # Magic's extraction keeps an HBT's name with a capital X
+    hits = [index for index, line in enumerate(lines) if [word.lower() for word in line.split()[:1]] == [device.lower()]]
     if len(hits) != 1:
         raise BadInput(f"{cell} has {len(hits)} devices named {device}")
     words = lines[hits[0]].split()
