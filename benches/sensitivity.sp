@@ -33,17 +33,39 @@ repeat 6
 end
 
 * one long run at the result, counted by the post script. It starts at 400 mVpp so that the count does not wait
-* for the slow growth from the kick near threshold, and the extra drive has died away by 3 ns.
-let boost_value = 0.4 - $high
-if boost_value < 0
-  let boost_value = 0
+* for the slow growth from the kick near threshold, and the extra drive has died away by 3 ns. The envelope rule
+* can pass an input where regen settles at a tank too small for div2_fast to count (33 mVpp at 172 mVpp,
+* slow_cold, extracted regen), so while four output periods after 4.8 ns do not count 16 input periods each, the
+* input rises by one bisection step (7.8 mVpp), up to four times. The post script counts the last run again and
+* judges it.
+set tries = 0
+repeat 5
+  let boost_value = 0.4 - $high
+  if boost_value < 0
+    let boost_value = 0
+  end
+  alterparam boost = $&boost_value
+  alterparam ain = $high
+  reset
+  tran 0.25p 6n
+  let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
+  let out_d = v(out_p) - v(out_n)
+  let first = 0
+  let last = 0
+  meas tran first when out_d=0 rise=1 td=4.8n
+  meas tran last when out_d=0 rise=5 td=4.8n
+  let counted = 79e9*(last - first)/4
+  if abs(counted - 16) <= 0.01
+    break
+  end
+  let next_try = $tries + 1
+  set tries = "$&next_try"
+  if $tries < 5
+    let next = $high + 0.0078125
+    set high = "$&next"
+    destroy all
+  end
 end
-alterparam boost = $&boost_value
-alterparam ain = $high
-reset
-tran 0.25p 6n
-let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
-let out_d = v(out_p) - v(out_n)
 wrdata sensitivity.txt tank_d out_d
 let candidate = 1000*$high
 echo candidate $&candidate > candidate.txt

@@ -213,6 +213,18 @@ all four corners of the extracted regen, and the extracted regen divides at all 
 439 mVpp at fast_cold; signoff/regen.toml, regen bench). The schematic alone now resonates lower than the drawn block,
 and its figures are no longer the ones to centre on.
 
+## Loop gain falls with the code on the drawn regen
+On the extracted regen the peak loop gain falls from 6.21 at code 0 to 5.52 at code 8 and 4.31 at code 15 at
+typical, and from 3.19 to 2.68 and 1.94 at slow_cold (regen sweep, loop measurement, spiral inner diameter 38 um),
+where the schematic held it within ±1.2 % at typical. The tank's peak impedance, Q times omega L, stays near
+117 ohm differential over the codes (Q of 6.76 at 34.3 GHz, 4.74 at 48.6 GHz, 80 pH by the spiral's model), so the
+fall must come from the gain chain (RF pair, quad, TIA, followers), whose drawn nodes
+carry 14 to 23 fF of wiring each and lose gain as the resonance rises from 34 to 49 GHz. A per-code step of the
+loop pair's tail was tried on the extracted netlist: 22 % more tail at code 8 raised its peak loop gain by only
+8.7 % (5.52 to 6.00) and 41 % more at code 15 by 14 % (4.31 to 4.92), so a flat loop gain that way would need more
+than twice the loop pair's current at code 15. It was not adopted. The spread stays open (signoff/pending,
+loop_gain_across_codes); less wiring on the gain chain's nodes is the lever left.
+
 ## Band at 300 mVpp far wider than the trim's reach
 The first regen sweep of the varactor-trimmed regen at typical (make regen-sweep, edges at typical only, schematic)
 puts code 8's band at 300 mVpp from 60.4 to 96.9 GHz (±23 %), and its least input at 79 GHz at 84 mVpp. The tank's
