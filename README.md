@@ -128,10 +128,14 @@ regen and div2_fast are drawn by short klayout.db scripts (layout/regen.py, layo
 PCells, with mirror-symmetric pairs and a short symmetric feedback path. `make` writes their GDS to build/gds/. Each
 has its own configuration of kind analog (signoff/regen.toml, signoff/div2_fast.toml) with one row on the block
 alone, and passes DRC, LVS and extraction there. The extraction gives wiring capacitance only, with no line
-inductance and no wire resistance. In signoff/hatrex.toml both blocks carry their layout, so every locked row
-simulates their extracted netlists, and their schematics carry no estimated wire loads. Magic does not pass the
-kit's rfmode switch, so the extracted regen's varactors are simulated on the plain MOS card, whose on-state Q at
-39.5 GHz is higher than the RF card's. The spiral stays outside the drawn core as its modelled cell.
+inductance and no wire resistance. `make` then takes Magic's netlist from `signoff extract` and writes each set of
+parallel MOS fingers that share their nets and parameters as one instance with m set to their count
+(tools/merge_parallel.py, build/extracted/*_merged.spice); nets and wiring capacitances stay as extracted. Each drawn
+cell names that netlist as its extracted netlist, and signoff matches it against the schematic. In
+signoff/hatrex.toml both blocks carry their layout, so every locked row simulates their extracted netlists, and
+their schematics carry no estimated wire loads. The extracted varactors keep the kit's RF card (rfmode=1) and carry
+pre_layout=0, so their overlap and fringe capacitance come from the extraction. The spiral stays outside the drawn
+core as its modelled cell, sized for the extracted regen (doc/design_notes.md).
 
 ![div2_fast layout](doc/div2_fast_layout.png) ![regen layout](doc/regen_layout.png)
 

@@ -213,6 +213,17 @@ all four corners of the extracted regen, and the extracted regen divides at all 
 439 mVpp at fast_cold; signoff/regen.toml, regen bench). The schematic alone now resonates lower than the drawn block,
 and its figures are no longer the ones to centre on.
 
+## Sensitivity bench stopped on a small regen state
+With the extracted regen the sensitivity bench gave no figure at slow_cold: its bisection ended at 171.9 mVpp,
+where the envelope grew from 3.9 to 5.5 mV within the 2.5 ns run, but in the 6 ns confirming run the tank settled at
+33 mVpp and the output counted a ratio of 14.76 (signoff/hatrex.toml, first run with the extracted regen). At 200,
+225 and 250 mVpp the macro divided by 16 with tanks of 77, 98 and 113 mVpp (development runs of the same deck). The
+envelope rule cannot tell a growing envelope that will settle too small to clock div2_fast from one that will
+divide. The bench now counts the confirming run itself and, while four output periods do not each hold 16 input
+periods, raises the input by one bisection step (7.8 mVpp) and runs again, up to four times; the post script
+judges the last run as before. At slow_cold it then gave 179.7 mVpp after one step, with a 49 mVpp tank
+(signoff sim, bench sensitivity).
+
 ## Loop gain falls with the code on the drawn regen
 On the extracted regen the peak loop gain falls from 6.21 at code 0 to 5.52 at code 8 and 4.31 at code 15 at
 typical, and from 3.19 to 2.68 and 1.94 at slow_cold (regen sweep, loop measurement, spiral inner diameter 38 um),
