@@ -132,8 +132,12 @@ and the kit's model cards. No simulation was run for that review.
        loop gain and the picked code leans 2.5 GHz high.
      - Critical
      - The feedback reaches the tank as a current from a loop pair instead of through coupling capacitors, so the
-       bank does not set the feedback factor, and the peak loop gain is held within ±5 % across the 16 codes.
-     - make regen-sweep (loop gain across codes), then the model's H at all 16 codes and row trim_centre.
+       bank does not set the feedback factor. On the schematic the peak loop gain held within ±1.2 % across the
+       16 codes at typical. On the drawn regen it falls from code 0 to code 15 (±18 % at typical, ±24.4 % at
+       slow_cold), because the gain chain's wiring loses gain as the resonance rises; that is open
+       (signoff/pending, loop_gain_across_codes).
+     - make regen-sweep (loop gain across codes, extracted regen), then the model's H at all 16 codes and row
+       trim_centre.
    * - D12
      - selft and dtemp are instance parameters that an extracted netlist does not carry, so once div2_fast is
        drawn the -40 °C operating point fails again and every fast_cold row cannot run.
