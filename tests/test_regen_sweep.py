@@ -44,10 +44,19 @@ def test_band_starts_from_a_dividing_probe(tmp_path, monkeypatch):
     assert lower == pytest.approx(62e9, abs=1e9) and upper == pytest.approx(75e9, abs=1e9)
 
 
-def test_band_with_no_dividing_probe_fails(tmp_path, monkeypatch):
+def test_band_with_no_dividing_probe_is_no_band(tmp_path, monkeypatch):
     monkeypatch.setattr(regen_sweep, "simulate", lambda folder, name, fin, ain, code: False)
-    with concurrent.futures.ThreadPoolExecutor(4) as pool, pytest.raises(regen_sweep.SweepError):
+    with concurrent.futures.ThreadPoolExecutor(4) as pool, pytest.raises(regen_sweep.NoBand):
         regen_sweep.band(tmp_path, pool, 0.4, 8)
+
+
+def test_failed_simulation_is_not_no_band(tmp_path, monkeypatch):
+    def broken(folder, name, fin, ain, code):
+        raise regen_sweep.SweepError("ngspice failed")
+    monkeypatch.setattr(regen_sweep, "simulate", broken)
+    with concurrent.futures.ThreadPoolExecutor(4) as pool, pytest.raises(regen_sweep.SweepError) as caught:
+        regen_sweep.band(tmp_path, pool, 0.4, 8)
+    assert not isinstance(caught.value, regen_sweep.NoBand)
 
 
 def tank(gain, centre, quality):

@@ -86,6 +86,10 @@ class SweepError(Exception):
     pass
 
 
+class NoBand(SweepError):
+    """A code and amplitude at which no probe frequency divides: a result of the sweep, not a failed simulation."""
+
+
 # ngspice runs at once; the bisections themselves run in threads that wait here
 RUNS = threading.BoundedSemaphore(int(os.environ.get("SWEEP_WORKERS", "2")))
 
@@ -139,10 +143,10 @@ def edge(folder, inside, outside, ain, code, name):
 
 
 def band(folder, pool, ain, code):
-    """(lower, upper) band edges in Hz at one amplitude and code; a missing edge is None, no band at all raises."""
+    """(lower, upper) band edges in Hz at one amplitude and code; a missing edge is None, no band at all raises NoBand."""
     inside = inside_frequency(folder, ain, code)
     if inside is None:
-        raise SweepError(f"code {code} divides no probe frequency at {ain * 1e3:g} mVpp")
+        raise NoBand(f"code {code} divides no probe frequency at {ain * 1e3:g} mVpp")
     tag = f"c{code}_a{ain * 1e3:g}"
     lower = pool.submit(edge, folder, inside, LOWEST_GHZ * 1e9, ain, code, f"{tag}_lower")
     upper = pool.submit(edge, folder, inside, HIGHEST_GHZ * 1e9, ain, code, f"{tag}_upper")
@@ -263,6 +267,9 @@ def main(argv):
             centre, failed = None, False
             for (code, ain), job in jobs.items():
                 found = outcome(job)
+                if isinstance(found, NoBand):
+                    print(f"regen_sweep: no band: {found}")
+                    continue
                 if isinstance(found, SweepError):
                     print(f"regen_sweep: code {code} at {ain * 1e3:g} mVpp not measured: {found}")
                     failed = True
