@@ -33,31 +33,31 @@ failing item stands in signoff/pending with its reason.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of this tree.
-Every transistor figure is from the schematic, at the nominal trim code 8, with the drawn div2_fast simulated from
-its extracted netlist (capacitance only) and every other block from its schematic. signoff marks a row "met on the
-schematic" while any listed block is a schematic. regen is drawn and passes DRC, LVS and extraction in
-signoff/regen.toml, and its extracted netlist divides there at typical and slow_hot. At the cold corners those runs
-did not finish within the bench's 20 minutes, so the macro rows still simulate regen's schematic (signoff/pending,
-doc/design_notes.md). The model, trim and logic rows are not measured, because the model,
-the trim search and its logic are not built. signoff/pending lists every row that is not met and every part that is
-not built, with its reason, so the verdict is SIGNOFF OPEN.
+Every transistor figure is at the nominal trim code 8, with the drawn regen and div2_fast simulated from their
+extracted netlists (capacitance only, parallel MOS fingers merged; see Drawn core) and inbuf, the spiral's model,
+div2, outbuf and bias from their schematics. signoff marks a row "met on the schematic" while any listed block is a
+schematic, so every "met" row below holds on that mixed netlist: each transistor row, the "typical" and mismatch
+rows too, simulated regen and div2_fast from the extracted layout and no row used regen's schematic. The model, trim
+and logic rows are not measured, because the model, the trim search and its logic are not built. signoff/pending
+lists every row that is not met and every part that is not built, with its reason, so the verdict is SIGNOFF OPEN.
+In the same run signoff/regen.toml and signoff/div2_fast.toml gave SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divides by 16 at 79 GHz and 400 mVpp, typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | fast_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | fast_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | fast_cold | 16 | 16 | met on the schematic |
-| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 179.69 | mVpp | slow_hot | 46.875 | 179.69 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 618.98 | mVpp | slow_hot | 618.98 | 681.72 | met on the schematic |
-| Output duty cycle (transistors) | at least 45, at most 55 | 49.998 | % | slow_cold | 49.998 | 50.001 | met on the schematic |
-| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.44 | % | typical sample 9 | 49.667 | 50.44 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.4101 | V | fast_cold | 1.3158 | 1.4101 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4101 | V | fast_cold vdd=3.465 | 1.3209 | 1.4101 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 63.402 | mA | typical | 63.402 | 63.402 | met on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
+| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 226.56 | mVpp | slow_hot | 46.875 | 226.56 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.52 | mVpp | slow_hot | 617.52 | 681.38 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 49.994 | % | slow_cold | 49.994 | 50.001 | met on the schematic |
+| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3982 | V | fast_cold | 1.2953 | 1.3982 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4009 | V | slow_cold vdd=3.465 | 1.3152 | 1.4009 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
-| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.1181 | mVpp | fast_cold | 0.05106 | 0.1181 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08251 | mVpp | fast_cold | 0.04722 | 0.08251 | met on the schematic |
 | Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7812 | us | slow_cold | 2.4848 | 4.7812 | met on the schematic |
 | Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 |  | GHz |  |  |  | not measured |
 | Trim search duration (model and logic) | at most 200 |  | us |  |  |  | not measured |
@@ -71,17 +71,13 @@ not built, with its reason, so the verdict is SIGNOFF OPEN.
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | Timing derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
-| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 9 | 16 | 16 | met on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
 
-The no-input row in this table ran at code 15. The deck now runs each corner at its code of highest peak loop gain
-(regen sweep), which gave 0.048 to 0.119 mVpp at the four corners in `signoff sim` runs after this one. The whole
-`.ci/run` took about 46 minutes on the 8-core machine, with the regen sweep and the crossed corners running beside
-it. The extracted regen's cold-corner runs stop at their 20-minute limit, which sets about half of that.
-
-The TIA row reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -3 to -8 dB
-at low frequency), so it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run
-there. Per corner, the least input at 79 GHz is 86 (typical), 133 (slow_cold), 180 (slow_hot) and 47 mVpp
-(fast_cold), and the output swing 653, 638, 619 and 682 mVpp.
+Per corner, the least input at 79 GHz is 102 (typical), 180 (slow_cold), 227 (slow_hot) and 47 mVpp (fast_cold),
+and the output swing 652, 637, 618 and 681 mVpp. The TIA row reads 180 degrees because the TIA's own loop gain stays
+below 0 dB at every frequency (about -4 dB at typical), so it cannot ring. At fast_cold the supply is already
+3.465 V, so both Vce rows take the same run there. The no-input row runs at code 0, the code of highest peak loop
+gain at every corner on the extracted regen. The whole `.ci/run` took 21.5 minutes on the 8-core machine.
 
 ## Ports
 
@@ -154,14 +150,17 @@ from the netlists (benches/include/vce.inc).
 |---|---|---|
 | divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current |
 | band | Macro at 76 and 82 GHz, 400 mVpp | band_76, band_82 |
-| sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result | sensitivity |
-| stability | The plain deck benches/stability.sp (macro with no input after the kick, at each corner's code of highest peak loop gain), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
+| sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
+| stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
 | toggle (div2_fast.toml) | div2_fast alone at 39.5 GHz from emitter followers into its next stage's clock pairs, from uic | toggle |
 | regen (regen.toml) | regen alone at 79 GHz, 400 mVpp, from emitter followers | regen |
 
-The planted faults are patches that `signoff` applies to a copy: a regen slip caught by function_typical
-(tests/faults/regen_lo_same_phase.patch) and a broken feedback contact in the regen layout caught by LVS
+The planted faults are patches that `signoff` applies to a copy: in signoff/hatrex.toml, an LO coupling capacitor
+of regen on the wrong quad base in schematic and layout alike, so that LVS still matches and function_typical must
+catch it on the extracted netlist (tests/faults/regen_lo_same_phase.patch), and div2's slave latch clocked the same
+way round as its master, caught by function_typical (tests/faults/div2_slave_same_clock.patch); in
+signoff/regen.toml, a broken feedback contact in the regen layout caught by LVS
 (tests/faults/regen_feedback_contact.patch).
 
 `make regen-sweep` measures regen's tank (resonance, loaded Q and loop gain at every code by .ac, every corner, and

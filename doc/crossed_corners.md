@@ -3,8 +3,9 @@
 The locked corners pair slow process with wcs passives and fast process with bcs, each at a fixed supply and
 temperature. `make crossed` runs each block's shortest bench once at four corners that cross them (sweeps/crossed.toml):
 the macro at 79 GHz and 400 mVpp (inbuf, regen, the dividers and outbuf), div2_fast alone, the bias cell's start-up,
-and the stability bench. These runs are outside CI. The figures below are from that run, at code 8, on the schematic
-with div2_fast extracted.
+and the stability bench. These runs are outside CI. The figures below are from that run (signoff sim on
+sweeps/crossed.toml, the four benches), at code 8, with regen and div2_fast extracted and the other blocks as
+schematics.
 
 | Corner | Process, supply, temperature | Passives and HBTs |
 |---|---|---|
@@ -16,16 +17,20 @@ with div2_fast extracted.
 | Figure | slow_cold_high_supply | fast_hot_low_supply | slow_passives_fast_hbt | fast_passives_slow_hbt | Limit |
 |---|---|---|---|---|---|
 | Macro division ratio at 79 GHz | 16 | 16 | 16 | 16 | 15.99 to 16.01 |
-| Output swing (mVpp) | 653 | 650 | 644 | 664 | 300 or more |
+| Regen tank (mVpp) | 183 | 939 | 457 | 259 | |
+| Output swing (mVpp) | 652 | 649 | 643 | 663 | 300 or more |
 | Duty cycle (%) | 50.00 | 50.00 | 50.00 | 50.00 | 45 to 55 |
-| Largest HBT Vce (V) | 1.40 | 1.45 | 1.31 | 1.34 | 1.5 or less |
-| Supply current (mA) | 54.6 | 83.7 | 58.6 | 69.3 | |
+| Largest HBT Vce (V) | 1.40 | 1.36 | 1.29 | 1.33 | 1.5 or less |
+| Supply current (mA) | 54.3 | 80.3 | 57.0 | 68.9 | |
 | div2_fast alone, ratio | 2 | 2 | 2 | 2 | 1.99 to 2.01 |
+| div2_fast alone, largest Vce (V) | 1.42 | 1.20 | 1.35 | 1.31 | 1.5 or less |
 | Bias start-up (µs) | 3.7 | 2.8 | 4.1 | 3.4 | 10 or less |
 | Least bias loop margin (deg) | 63.3 | 59.4 | 63.3 | 59.9 | 45 or more |
-| Regen output with no input (mVpp) | 0.10 | 0.07 | 0.09 | 0.09 | 10 or less |
+| Regen output with no input, code 0 (mVpp) | 0.08 | 0.06 | 0.07 | 0.08 | 10 or less |
 
 Every block works and every figure meets its limit at the crossed corners, so no case was added as a row. The
-tightest figure is the largest Vce at fast_hot_low_supply, 1.45 V, where ngain is at its highest (1.23 mA a unit) and
-regen's tank swings 1.2 Vpp. The TIA loop gain stays below 0 dB at every crossed corner, as at the locked ones. The
-least input was not measured at the crossed corners.
+tightest figures are the largest Vce, 1.42 V in div2_fast's own bench and 1.40 V in the macro, both at
+slow_cold_high_supply, and regen's smallest tank, 183 mVpp, at the same corner. The TIA loop gain stays below 0 dB at
+every crossed corner (-1.3 dB at fast_hot_low_supply), as at the locked ones. The least input was not measured at
+the crossed corners. An earlier run of the same benches with regen's schematic also passed everywhere; its tightest
+figure was a Vce of 1.45 V at fast_hot_low_supply.

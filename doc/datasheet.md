@@ -3,8 +3,8 @@
 Hatrex divides a 76 to 82 GHz differential input by 16 and drives about 5 GHz into 100 fF per pin. It runs from
 one 3.3 V supply at -40 to 125 °C on IHP SG13G2. The figures below come from the sign-off run whose table is in the
 README (`.ci/run` on a clean clone), at the nominal trim code 8, because no trim search has picked a code yet. They
-are from the schematic, with the drawn div2_fast simulated from its extracted netlist (capacitance only) and every
-other block from its schematic. No figure is from the model, which is not built yet.
+simulate the drawn regen and div2_fast from their extracted netlists (capacitance only) and inbuf, the spiral's
+model, div2, outbuf and bias from their schematics. No figure is from the model, which is not built yet.
 
 ## Operating conditions
 
@@ -24,25 +24,25 @@ other block from its schematic. No figure is from the model, which is not built 
 | out_p, out_n | output | collector level, vcc - 0.1 to 0.5 V | Divided output, about 5 GHz, 100 fF per pin |
 | trim0 to trim3 | input | 1.2 V CMOS | Trim code, trim0 is the LSB, code 8 is nominal, a higher code moves the band up |
 
-## Characteristics at code 8 (schematic, div2_fast extracted)
+## Characteristics at code 8 (regen and div2_fast extracted, other blocks schematic)
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold | Unit |
 |---|---|---|---|---|---|
-| Division ratio at 79 GHz, 400 mVpp | 16 | 16 | 16 | 16.0002 | |
-| Division ratio at 76 and 82 GHz, 400 mVpp | 16, 16 | 16, 15.9999 | 16, 15.9999 | 16.0002, 15.9998 | |
-| Least input at 79 GHz | 86 | 133 | 180 | 47 | mVpp |
-| Output swing into 100 fF | 653 | 638 | 619 | 682 | mVpp |
-| Output duty cycle | 50.00 | 50.00 | 50.00 | 50.00 | % |
-| Largest HBT collector-emitter voltage | 1.32 | 1.39 | 1.33 | 1.41 | V |
-| Largest HBT collector-emitter voltage at 3.465 V | 1.32 | 1.40 | 1.36 | 1.41 | V |
-| Supply current | 63.4 | | | | mA |
+| Division ratio at 79 GHz, 400 mVpp | 16 | 16.0002 | 15.9999 | 16 | |
+| Division ratio at 76 and 82 GHz, 400 mVpp | 16, 16 | 16, 16.0005 | 15.9999, 15.9998 | 16, 16.0002 | |
+| Least input at 79 GHz | 102 | 180 | 227 | 47 | mVpp |
+| Output swing into 100 fF | 652 | 637 | 618 | 681 | mVpp |
+| Output duty cycle | 50.00 | 49.99 | 50.00 | 50.00 | % |
+| Largest HBT collector-emitter voltage | 1.31 | 1.38 | 1.30 | 1.40 | V |
+| Largest HBT collector-emitter voltage at 3.465 V | 1.32 | 1.40 | 1.32 | 1.40 | V |
+| Supply current | 62.4 | | | | mA |
 | Least phase margin of the bias loops | 61.7 | 63.3 | 64.5 | 57.1 | deg |
-| Regen output with no input after the kick | 0.09 | 0.09 | 0.05 | 0.12 | mVpp |
+| Regen output with no input after the kick, code 0 | 0.07 | 0.08 | 0.05 | 0.08 | mVpp |
 | Bias start-up after a 1 µs supply ramp | 3.7 | 4.8 | 4.4 | 2.5 | µs |
 
-Over ten mismatch samples at typical the macro divides by 16 in every sample, with a duty cycle of 49.7 to 50.4 %.
-The least input is measured by a six-step bisection on regen's envelope, so each figure carries a step of about
-8 mVpp.
+Over ten mismatch samples at typical the macro divides by 16 in every sample, with a duty cycle of 49.6 to 50.5 %.
+The least input is measured by a six-step bisection on regen's envelope, confirmed by a counted run, so each figure
+carries a step of about 8 mVpp.
 
 ## Input
 
@@ -54,13 +54,13 @@ termination gave an S11 of -10.6 dB at typical over 76 to 82 GHz in the first ci
 
 Code 8 is nominal and trim0 is the LSB. Each bit k switches a varactor group of 2^k units on the tank: with the bit
 high its well line tune<k> stays at vcc and the group is at its least capacitance, so a higher code moves the band
-up. The tank's resonance moves from 35.0 GHz at code 0 to 47.2 GHz at code 15 at typical (±14.8 %). It rises with
-the code in each of ten mismatch samples, whose least step is 0.53 to 0.54 GHz (make regen-sweep, loop measurement,
-schematic). The
-well lines settle within 154 ns after a code change with their real loads (bias development bench). No trim search
-has picked a code yet, so every figure above is at code 8.
+up. The tank's resonance moves from 34.3 GHz at code 0 to 48.6 GHz at code 15 at typical (±17.2 %). It rises with
+the code in each of ten mismatch samples, whose least step is 0.58 to 0.60 GHz (make regen-sweep, loop measurement,
+extracted regen). The peak loop gain falls from code 0 to code 15 (±18 % at typical), which the plan's budget holds
+to ±5 % (signoff/pending). The well lines settle within 154 ns after a code change with their real loads (bias
+development bench). No trim search has picked a code yet, so every figure above is at code 8.
 
-![Twice the tank resonance against trim code at each corner, schematic](regen_sweep.png)
+![Twice the tank resonance against trim code at each corner, extracted regen](regen_sweep.png)
 
 ## Layout
 

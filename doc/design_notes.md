@@ -236,6 +236,18 @@ loop pair's tail was tried on the extracted netlist: 22 % more tail at code 8 ra
 than twice the loop pair's current at code 15. It was not adopted. The spread stays open (signoff/pending,
 loop_gain_across_codes); less wiring on the gain chain's nodes is the lever left.
 
+## Offsets unbalance the loop pair
+Over the ten mismatch samples at typical the loop measurement gave a peak loop gain at code 0 of 1.57 to 6.20
+(nominal 6.21), though the resonance moved only 34.26 to 34.53 GHz (make regen-sweep, loop, extracted regen). In
+sample 4, the lowest, the operating point with the quad held switched puts 119 mV between the TIA outputs and 123 mV
+between the loop pair's bases, against 18 and 24 mV in sample 7, so the loop pair's 4 mA sits almost wholly on one
+side and its gm collapses (development .op of the sweep's own deck). The path from the Gilbert loads through the TIA,
+the followers and the level shift to the loop pair is DC-coupled, and the measurement's held quad also passes the RF
+pair's offset as DC, which a switching quad chops to the LO frequency, so the figure overstates what the divider
+sees in operation. The locked mismatch rows run at 400 mVpp and pass in every sample; the least input over mismatch
+is not a locked row and was not measured. A loop pair that tolerates its input offset (emitter degeneration, or a
+DC-blocked loop) is the fix to weigh; it stays open (signoff/pending, loop_pair_offset).
+
 ## Band at 300 mVpp far wider than the trim's reach
 The first regen sweep of the varactor-trimmed regen at typical (make regen-sweep, edges at typical only, schematic)
 puts code 8's band at 300 mVpp from 60.4 to 96.9 GHz (±23 %), and its least input at 79 GHz at 84 mVpp. The tank's
