@@ -55,3 +55,8 @@ def test_garbled_log_fails_and_failures_are_kept(tmp_path):
     (run / "command.log").write_text("lower_ghz_c8_a400 = 70.5\nregen_sweep: code 0 divides no probe frequency at 300 mVpp\n")
     runs = sweep_report.read_runs(tmp_path, "band")
     assert runs["typical"]["lower_ghz_c8_a400"] == 70.5 and "no probe" in runs["typical"]["failure"]
+
+
+def test_spread_of_a_missing_figure_has_no_sign():
+    assert sweep_report.spread(None) == "not measured"
+    assert sweep_report.spread(17.24) == "±17.2 %"

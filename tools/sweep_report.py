@@ -73,6 +73,10 @@ def cell(value, form="{:.3g}"):
     return "not measured" if value is None else form.format(value)
 
 
+def spread(value):
+    return cell(value, "±{:.3g} %")
+
+
 def budgets(band, loop):
     names = [name for name in CORNERS if name in band or name in loop]
     rows = ["| Budget | Target | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
@@ -89,11 +93,11 @@ def budgets(band, loop):
     row("Loaded Q of the tank, least over the codes", "6 or more",
         lambda name: from_loop(name, lambda f: cell(min((f[k] for k in f if k.startswith("loaded_q_c")), default=None))))
     row("Reach of the resonance, code 0 to code 15", "±13 % or more, monotonic",
-        lambda name: from_loop(name, lambda f: f"±{cell(reach_pct(f))} %, " + ("monotonic" if monotonic(f)[0] else "not monotonic")))
+        lambda name: from_loop(name, lambda f: spread(reach_pct(f)) + ", " + ("monotonic" if monotonic(f)[0] else "not monotonic")))
     row("Band centre at 400 mVpp, code 8", "within 1.5 GHz of 79 GHz",
         lambda name: from_band(name, lambda f: cell(f.get("centre_ghz_c8_a400"), "{:.2f} GHz")))
     row("Band at 300 mVpp, code 8", "narrower than the reach less the spread",
-        lambda name: from_band(name, lambda f: "±" + cell(half_width_pct(f, 8, 300)) + " %"))
+        lambda name: from_band(name, lambda f: spread(half_width_pct(f, 8, 300))))
     row("Run bounded on both sides, R > W + abs(d)", "holds",
         lambda name: from_band(name, lambda f: "not measured" if bounded(f) is None else
                                "R {:.2f}, W {:.2f}, d {:+.2f} GHz: {}".format(*bounded(f)[:3], "holds" if bounded(f)[3] else "fails")))
@@ -102,9 +106,9 @@ def budgets(band, loop):
     row("Least input at 79 GHz, code 8", "250 mVpp or less",
         lambda name: from_band(name, lambda f: cell(f.get("least_mvpp_f79"), "{:.0f} mVpp")))
     row("Peak loop gain across the codes", "within ±5 %",
-        lambda name: from_loop(name, lambda f: "±" + cell(f.get("loop_gain_spread_pct")) + " %"))
+        lambda name: from_loop(name, lambda f: spread(f.get("loop_gain_spread_pct"))))
     row("Band at 400 mVpp, code 8", "±6 % or wider",
-        lambda name: from_band(name, lambda f: "±" + cell(half_width_pct(f, 8, 400)) + " %"))
+        lambda name: from_band(name, lambda f: spread(half_width_pct(f, 8, 400))))
     return "\n".join(rows)
 
 
@@ -151,7 +155,7 @@ def sample_table(samples):
     rows = ["| Run | Monotonic | Least step (GHz) | Reach |", "|---|---|---|---|"]
     for name in order(samples):
         steady, step = monotonic(samples[name])
-        rows.append(f"| {name} | {'yes' if steady else 'no'} | {cell(step, '{:.2f}')} | ±{cell(reach_pct(samples[name]))} % |")
+        rows.append(f"| {name} | {'yes' if steady else 'no'} | {cell(step, '{:.2f}')} | {spread(reach_pct(samples[name]))} |")
     return "\n".join(rows)
 
 
