@@ -263,8 +263,8 @@ corners and typical at -40 and 125 °C; doc/regen_sweep.md) code 8's band at 300
 (61.3 to 94.0 GHz), ±34 % at fast_cold, and ±9.4 and ±10.2 % at slow_cold and slow_hot. At 400 mVpp its lower edge
 lies below the sweep's 50 GHz at typical, fast_cold and slow_hot, so the centre at 400 mVpp is measured only at
 slow_cold (79.8 GHz). Code 15 divides no probe frequency at 300 mVpp at either slow corner, which the sweep of that
-run still counted as a failed point (those two runs exited 1 and the Makefile stopped before the temperature runs,
-which were then started by hand with the same command); a code with no band is now a result of the sweep. The least
+run still counted as a failed point (those two runs exited 1, make stopped before the temperature runs, and those
+then ran alone with the Makefile's command line); a code with no band is now a result of the sweep. The least
 input at 79 GHz by the sweep's envelope rule is 103, 159, 234 and 47 mVpp at the four corners, and 84 and 103 mVpp
 at -40 and 125 °C at typical, one bisection step (19 mVpp) apart, so D9's ±10 % over temperature is met to the
 sweep's resolution at typical and not measured at the other process corners. The reach is ±15.6 to ±18.5 % and
