@@ -115,7 +115,10 @@ and the kit's model cards. No simulation was run for that review.
        lands 2.4 GHz off.
      - Critical
      - Regen's gain stages take ngain, a tail that rises about as T² (PTAT plus a PTAT-minus-CTAT term from the
-       bias core). Every other tail stays on the temperature-flat nbias.
+       bias core). Every other tail stays on the temperature-flat nbias. On the drawn regen at code 8 the least
+       input at 79 GHz is 84, 103 and 103 mVpp at -40, 27 and 125 °C at typical (regen sweep, one 19 mVpp step
+       apart), but 180 and 227 mVpp at slow_cold and slow_hot (bench sensitivity), ±11.6 % at the slow process;
+       the fast process at 125 °C is not run. That is open (signoff/pending, least_input_over_temperature).
      - make regen-sweep (least input at 79 GHz and at the band centre at each corner), rows sensitivity,
        function, band_76 and band_82.
    * - D10
