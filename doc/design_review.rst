@@ -53,7 +53,9 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Serious
      - The tank is set by a varactor bank whose two states drift 1 to 2 % over temperature, and ngain holds the
        loop gain, which set the band's centre in the first circuit.
-     - A band run at the typical code at -40 and 125 °C. Not run yet; it stands in signoff/pending.
+     - Project rows band_76_temperature and band_82_temperature (signoff/hatrex.toml): bench band at typical,
+       code 8, at -40 and 125 °C. Both divide by 16 (signoff sim); the regen sweep puts code 8's band at 400 mVpp
+       from below 50 to 96 and 98 GHz at -40 and 125 °C.
    * - D7
      - The CI budget did not close (206 to 700 CPU minutes).
      - Serious
