@@ -149,7 +149,7 @@ from the netlists (benches/include/vce.inc).
 | Bench | What runs | Rows |
 |---|---|---|
 | divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current |
-| band | Macro at 76 and 82 GHz, 400 mVpp | band_76, band_82 |
+| band | Macro at 76 and 82 GHz, 400 mVpp; at typical also at -40 and 125 °C | band_76, band_82, band_76_temperature, band_82_temperature |
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
