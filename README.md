@@ -93,8 +93,10 @@ gain at every corner on the extracted regen. The whole `.ci/run` took 21.5 minut
 The regenerative stage (ip/regen.spice) is a Gilbert cell whose output current goes into a shunt-feedback
 transimpedance stage. Emitter followers and a level shift drive a loop pair, whose collectors feed current into the
 tuned port, where the RF pair's bases sit on a centre-tapped spiral (ip/spiral.spice). Because the loop pair drives
-the tank as a current, the varactor bank does not change the feedback factor, and the loop gain stays nearly flat
-across the codes. The divided output is taken through an AC-coupled amplifier, so the loop's own DC offset never
+the tank as a current, the varactor bank does not change the feedback factor: on the schematic the peak loop gain
+held within ±1.2 % across the codes at typical. On the drawn regen it falls from code 0 to code 15 (±18 % at
+typical), because the gain chain's wired nodes lose gain as the resonance rises (doc/design_notes.md,
+signoff/pending). The divided output is taken through an AC-coupled amplifier, so the loop's own DC offset never
 reaches the first static divider's clock.
 
 The tank's trim is a binary-weighted bank of inversion-mode nMOS varactors (sg13_hv_nmos on the kit's RF card), 11,
