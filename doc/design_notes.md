@@ -244,9 +244,13 @@ between the loop pair's bases, against 18 and 24 mV in sample 7, so the loop pai
 side and its gm collapses (development .op of the sweep's own deck). The path from the Gilbert loads through the TIA,
 the followers and the level shift to the loop pair is DC-coupled, and the measurement's held quad also passes the RF
 pair's offset as DC, which a switching quad chops to the LO frequency, so the figure overstates what the divider
-sees in operation. The locked mismatch rows run at 400 mVpp and pass in every sample; the least input over mismatch
-is not a locked row and was not measured. A loop pair that tolerates its input offset (emitter degeneration, or a
-DC-blocked loop) is the fix to weigh; it stays open (signoff/pending, loop_pair_offset).
+sees in operation. The locked mismatch rows run at 400 mVpp and pass in every sample. The least input over mismatch
+is not a locked row; bench sensitivity over the same ten samples at typical (signoff sim, extracted regen) gave 62.5
+to 171.9 mVpp, mean 124 mVpp, against 101.6 mVpp without mismatch, and sample 4 gave 109.4 mVpp, so in operation
+the offsets cost up to 70 % more input but far less than the held-quad measurement suggests. At slow_hot, 227 mVpp
+without mismatch, such a sample would need about 385 mVpp against the 250 mVpp limit. A loop pair that tolerates
+its input offset (emitter degeneration, or a DC-blocked loop) is the fix to weigh; it stays open (signoff/pending,
+loop_pair_offset).
 
 ## Band at 300 mVpp far wider than the trim's reach
 The first regen sweep of the varactor-trimmed regen at typical (make regen-sweep, edges at typical only, schematic)
