@@ -72,12 +72,15 @@ In the same run signoff/regen.toml and signoff/div2_fast.toml gave SIGNOFF PASS.
 | Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | Timing derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
 
 Per corner, the least input at 79 GHz is 102 (typical), 180 (slow_cold), 227 (slow_hot) and 47 mVpp (fast_cold),
 and the output swing 652, 637, 618 and 681 mVpp. The TIA row reads 180 degrees because the TIA's own loop gain stays
 below 0 dB at every frequency (about -4 dB at typical), so it cannot ring. At fast_cold the supply is already
 3.465 V, so both Vce rows take the same run there. The no-input row runs at code 0, the code of highest peak loop
-gain at every corner on the extracted regen. The whole `.ci/run` took 21.5 minutes on the 8-core machine.
+gain at every corner on the extracted regen. The whole `.ci/run` took 22.4 minutes on the 8-core machine, with one
+ngspice run of another bench beside it for its first 7 minutes.
 
 ## Ports
 
