@@ -48,7 +48,7 @@ carries a step of about 8 mVpp.
 
 The inputs are AC-coupled on chip through 1 pF, so the VCO may drive them at any DC level. The 2 x 48 ohm
 termination gave an S11 of -10.6 dB at typical over 76 to 82 GHz in the first circuit's inbuf development bench
-(.ac), -12.5 dB at fast_cold, and -9.7 and -8.8 dB at slow_cold and slow_hot. inbuf has not changed since.
+(.ac, schematic), -12.5 dB at fast_cold, and -9.7 and -8.8 dB at slow_cold and slow_hot. inbuf has not changed since.
 
 ## Trim
 
@@ -58,7 +58,7 @@ up. The tank's resonance moves from 34.3 GHz at code 0 to 48.6 GHz at code 15 at
 the code in each of ten mismatch samples, whose least step is 0.58 to 0.60 GHz (make regen-sweep, loop measurement,
 extracted regen). The peak loop gain falls from code 0 to code 15 (±18 % at typical), which the plan's budget holds
 to ±5 % (signoff/pending). The well lines settle within 154 ns after a code change with their real loads (bias
-development bench). No trim search has picked a code yet, so every figure above is at code 8.
+development bench, schematic). No trim search has picked a code yet, so every figure above is at code 8.
 
 ![Twice the tank resonance against trim code at each corner, extracted regen](regen_sweep.png)
 

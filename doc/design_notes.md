@@ -224,6 +224,21 @@ periods, raises the input by one bisection step (7.8 mVpp) and runs again, up to
 judges the last run as before. At slow_cold it then gave 179.7 mVpp after one step, with a 49 mVpp tank
 (signoff sim, bench sensitivity).
 
+## Stability bench lost its cut on the extracted regen
+The first sign-off run with the extracted regen gave no TIA, bias or no-input figure at any corner: tools/stability.py
+cut the TIA loop at the resistors named xrfp and xrfn, and the extracted netlist keeps no resistor names
+(signoff/hatrex.toml, bench stability). The cut now finds each feedback resistor as the one rppd in regen between a
+TIA output and its base, in either order, and the regen sweep's cut at the RF pair matches device names without
+regard to case, since the extraction writes Xq1 for xq1. The TIA loop then gave 180 deg at every corner again.
+
+## LO fault could not be built on the drawn regen
+With regen extracted in the macro, the planted LO fault as a schematic patch no longer reached the simulated netlist,
+and as a layout-only patch its build failed, because signoff extract stops where layout and schematic disagree, and
+signoff counts a failed build as no catch (signoff/hatrex.toml, faults). The patch now puts the capacitor on the
+wrong quad base in schematic and layout alike, as a designer's slip carried into the drawing would be; LVS matches,
+and function_typical catches it on the extracted netlist. A div2 fault (slave latch clocked like the master), caught
+by function_typical, stands for the circuit slip in a block that stays a schematic.
+
 ## Loop gain falls with the code on the drawn regen
 On the extracted regen the peak loop gain falls from 6.21 at code 0 to 5.52 at code 8 and 4.31 at code 15 at
 typical, and from 3.19 to 2.68 and 1.94 at slow_cold (regen sweep, loop measurement, spiral inner diameter 38 um),
