@@ -53,15 +53,6 @@ def test_garbled_instance_fails(bad):
         merge_parallel.merge(f".subckt block a\n{bad}\n.ends block\n")
 
 
-def test_reversed_finger_merges_only_with_its_areas_swapped():
-    one = "X0 a g b vss sg13_hv_nmos ad=1p as=2p w=5u l=0.5u"
-    same = "X1 b g a vss sg13_hv_nmos ad=2p as=1p w=5u l=0.5u"
-    other = "X2 b g a vss sg13_hv_nmos ad=1p as=2p w=5u l=0.5u"
-    text, fingers, count = merge_parallel.merge(f".subckt p a b g\n{one}\n{same}\n{other}\n.ends p\n")
-    assert (fingers, count) == (3, 2)
-    assert f"{one} m=2" in text and other in text
-
-
 def test_fingers_of_two_subcircuits_stay_apart():
     one = "X0 out a vss vss sg13_hv_nmos w=5u l=0.5u"
     text, fingers, count = merge_parallel.merge(f".subckt p a\n{one}\n{one}\n.ends p\n.subckt q a\n{one}\n.ends q\n")

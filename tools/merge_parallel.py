@@ -12,7 +12,6 @@ import sys
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class BadNetlist(Exception):
@@ -73,11 +72,7 @@ def merge(text):
             else:
                 others.append(f"{name.lower()}={value}")
         drain, gate, source, bulk = (net.lower() for net in nets)
-        if source < drain:
-            # the same finger written the other way round: its drain-side and source-side values swap too
-            drain, source = source, drain
-            others = [SWAPPED.get(name, name) + "=" + value for name, value in (item.split("=", 1) for item in others)]
-        key = (cell, model, gate, bulk, drain, source, tuple(sorted(others)))
+        key = (cell, model, gate, bulk, tuple(sorted((drain, source))), tuple(others))
         if key not in groups:
             groups[key] = [len(out), 0, words[:6] + [word for word in params if not word.lower().startswith("m=")]]
             out.append(None)

@@ -202,9 +202,6 @@ tools/merge_parallel.py writes each such set as one instance with m set to their
 simulated from that merged netlist (the extracted key of each drawn cell). The merge changes no net and no wiring
 capacitance: at typical the merged netlist gave a tank of 231.61 mVpp against 231.61 mVpp unmerged, and its 4 ns
 run took 27 s, where 0.1 ns of the unmerged run took 24 s (regen bench, 428 fingers written as 42 instances).
-The first merge kept a finger written the other way round (drain and source swapped) apart from its like ones; it
-now swaps that finger's drain and source areas and merges it (31 instances), and the regen bench gave the same tanks
-(398.73 mVpp at typical, 176.47 against 176.49 mVpp at slow_cold).
 
 ## Extracted regen did not divide at slow_cold
 Once the merged netlist let the cold corners finish, the extracted regen did not divide at slow_cold: its tank held
