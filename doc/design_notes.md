@@ -202,6 +202,13 @@ tools/merge_parallel.py writes each such set as one instance with m set to their
 simulated from that merged netlist (the extracted key of each drawn cell). The merge changes no net and no wiring
 capacitance: at typical the merged netlist gave a tank of 231.61 mVpp against 231.61 mVpp unmerged, and its 4 ns
 run took 27 s, where 0.1 ns of the unmerged run took 24 s (regen bench, 428 fingers written as 42 instances).
+The merge keys drain and source in either order but keeps each finger's own drain and source areas, so a finger
+written the other way round merges only where its areas equal its like ones'; one with unequal areas would carry
+them on the wrong side. A merge that swapped such a finger's areas (31 instances in regen, 8 in div2_fast) gave the
+same regen bench figures (176.47 against 176.49 mVpp at slow_cold), but in the macro ngspice then found no operating
+point at fast_cold and in mismatch sample 10 ("Transient op failed, timestep too small"; .ci/run on a clean clone),
+though the circuit was the same. It was reverted. The macro's operating point at fast_cold depends on the order and
+grouping of the instances, which is the same fragility as the note on the operating point at fast_cold above.
 
 ## Extracted regen did not divide at slow_cold
 Once the merged netlist let the cold corners finish, the extracted regen did not divide at slow_cold: its tank held
