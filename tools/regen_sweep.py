@@ -214,8 +214,8 @@ def gain_at(gains, frequency):
     raise SweepError(f"{frequency / 1e9:.4g} GHz lies outside the sweep")
 
 
-def loop(folder, codes):
-    """Per code: (resonance Hz, loaded Q, peak |T|, |T| at LOOP_GHZ)."""
+def loop_gains(folder, codes):
+    """Per code: the loop gain T as (Hz, complex) pairs over the sweep."""
     netlist = cut_rf_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text = LOOP.format(macro=MACRO, hold=QUAD_HOLD, minus_hold=-QUAD_HOLD, codes=" ".join(map(str, codes)))
     try:
@@ -225,11 +225,15 @@ def loop(folder, codes):
     found = {}
     for code in codes:
         try:
-            gains = stability.loop_gain(stability.read(folder / f"loop_c{code}_u1.txt"), stability.read(folder / f"loop_c{code}_u0.txt"))
+            found[code] = stability.loop_gain(stability.read(folder / f"loop_c{code}_u1.txt"), stability.read(folder / f"loop_c{code}_u0.txt"))
         except stability.BadInput as error:
             raise SweepError(f"code {code}: {error}") from None
-        found[code] = (*resonance(gains), gain_at(gains, LOOP_GHZ * 1e9))
     return found
+
+
+def loop(folder, codes):
+    """Per code: (resonance Hz, loaded Q, peak |T|, |T| at LOOP_GHZ)."""
+    return {code: (*resonance(gains), gain_at(gains, LOOP_GHZ * 1e9)) for code, gains in loop_gains(folder, codes).items()}
 
 
 def show(name, value, scale, unit):
