@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 LAYOUTS := build/gds/div2_fast.gds build/gds/regen.gds
 EXTRACTED := build/extracted/div2_fast_merged.spice build/extracted/regen_merged.spice
 
-.PHONY: all generated divide test unit signoff pending regen-sweep crossed pictures clean
+.PHONY: all generated divide test unit signoff pending trim regen-sweep crossed pictures plots clean
 
 all: benches/include/vce.inc $(LAYOUTS) $(EXTRACTED)
 
@@ -27,6 +27,11 @@ pictures:
 	mkdir -p build/gds
 	$(KLAYOUT) layout/div2_fast.py build/gds/div2_fast.gds doc/div2_fast_layout.png
 	$(KLAYOUT) layout/regen.py build/gds/regen.gds doc/regen_layout.png
+
+# datasheet plots from the last signoff run of signoff/hatrex.toml (make test or signoff run)
+plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --no-cache-dir matplotlib
+	python3 tools/datasheet_plots.py build/signoff/hatrex doc
 
 # generated: every HBT's Vce in the divide bench
 benches/include/vce.inc: tools/vce_measures.py $(NETLISTS)
@@ -54,6 +59,12 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: unit generated signoff pending
+
+# trim codes: the trim bench's search at every corner, and once on slow silicon at the production trim temperature
+trim: all
+	signoff sim signoff/hatrex.toml trim --corner $(CORNERS) --samples 0 --out build/trim/corners
+	signoff sim signoff/hatrex.toml trim --corner slow_cold --at temp=27 --samples 0 --out build/trim/shared
+	python3 tools/trim_codes.py build/trim/corners build/trim/shared trim/codes.spice
 
 # regen's tank and band at every corner, the band's drift over temperature, the bank's steps over mismatch
 regen-sweep: all

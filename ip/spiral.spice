@@ -1,6 +1,7 @@
 * Centre-tapped octagonal spiral on TopMetal2 (the kit's inductor3 PCell), lumped model
-.subckt spiral p n ct vss turns=1 width=8u space=2.1u inner=38u ratio=0.5
-* inner = 38 um puts code 8 of the drawn regen (extracted netlist) at 39.7 to 40.4 GHz at every corner
+.subckt spiral p n ct vss turns=1 width=8u space=2.1u inner=37u ratio=0.5
+* inner = 37 um centres code 8's band at 400 mVpp (model, drawn regen) between typical and fast_cold, where every
+* code divides 79 GHz at 300 mVpp and the search returns code 8
 
 * geometry
 .param outer = {inner + 2*turns*width + 2*(turns - 1)*space}

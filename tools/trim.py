@@ -9,6 +9,7 @@ after the 7 to 8 code step comes from benches/settling.sp. The search and the mo
 """
 import cmath
 import concurrent.futures
+import contextlib
 import math
 import os
 import re
@@ -120,10 +121,11 @@ def gain(path, fin):
     return abs(tone(rows, 1, half, TONE_FROM_NS * 1e-9, END_NS * 1e-9) / drive)
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, shared=True):
+    """ngspice's output of one deck; shared runs take one of the RUNS slots."""
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n{text}")
-    with RUNS:
+    with RUNS if shared else contextlib.nullcontext():
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
@@ -157,7 +159,7 @@ def settling(folder):
     # the deck's own includes are relative to benches/
     deck = SETTLING_DECK.read_text().split("\n", 1)[1]
     deck = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", lambda found: f".include {(SETTLING_DECK.parent / found[1]).resolve()}", deck)
-    output = simulate(folder, "settling", f"{Path(os.environ['SIGNOFF_NETLIST']).read_text()}\n{deck}")
+    output = simulate(folder, "settling", f"{Path(os.environ['SIGNOFF_NETLIST']).read_text()}\n{deck}", shared=False)
     found = re.findall(r"(?m)^settle_ns\s*=\s*(\S+)", output)
     if len(found) != 1:
         raise TrimError("the settling deck printed no settle_ns")

@@ -297,3 +297,41 @@ sweep's resolution at typical and not measured at the other process corners. The
 monotonic at every corner, and the least loaded Q is 3.7 to 5.4 against the plan's 6. The selectivity is still far
 looser than the budget wants at typical and fast_cold, so every code divides 79 GHz there; that is open for the trim
 search (signoff/pending, trim rows).
+
+## Envelope rule counts the LO feedthrough as division below about 55 GHz
+The regen sweep put the lower band edge of code 8 at 400 mVpp below 50 GHz at typical, and the model put it at
+58.0 GHz. Two closed-loop macro runs at 52 and 56 GHz (typical, code 8, 400 mVpp, 2.5 ns) show no f/2 tone in the
+tank at all, and an f tone of 2.4 and 1.9 mV. That is the LO leaking through the quad's unbalanced capacitances, and
+its peak-to-peak sits at the rule's 5 mV floor, so the rule saw a held envelope. Every locked row confirms division
+with the ÷16 count, so none of them was affected, but the sweep's lower edges at 400 mVpp in doc/regen_sweep.md
+are feedthrough, not band. The agree bench judges the closed-loop runs by the tank's f/2 tone instead, with the same
+hold and growth ratios.
+
+## Trim search picks a code that leans low
+The first trim bench run on the drawn regen (spiral inner diameter 38 um) put the picked code's band centre at
+400 mVpp 1.83, 2.56, 5.94 and 0.05 GHz from 79 GHz at typical, slow_cold, slow_hot and fast_cold. The model agrees
+with the transistor band edges of the regen sweep at 300 mVpp within 0.5 GHz at typical and slow_cold, so the
+numbers are the design's.
+
+At typical and fast_cold every code divides 79 GHz at 300 mVpp, the search returns code 8, and the error is the
+untrimmed offset of code 8. A spiral of 37 um puts those two corners at -0.61 and +1.16 GHz (model).
+
+At the slow corners the run is bounded, but its middle code sits low. The bank's capacitance steps are equal, so
+the resonance steps grow with the code (f varies as (C0 - n dC)^-1/2). The run holds the codes whose centres lie
+within the band's half-width W of 79 GHz, and the middle code of that run lands about 3W²/f below 79 GHz, 2.1 GHz
+for slow_cold's W of 7.5 GHz at 300 mVpp. The spiral change moves slow_cold to -1.31 GHz by where the run's ends
+fall. At slow_hot the band also skews low, because the quad's conversion gain at 400 mVpp falls from 0.44 at
+50 GHz to 0.24 at 110 GHz: the input followers lose LO amplitude at 125 C with the slow HBT (0.74 of the input at
+50 GHz, 0.47 at 110 GHz) and the quad switches in units of kT/q. The cure at the cause is a narrower band at
+300 mVpp at the slow corners, which needs a loop gain that spreads less over process, and a flatter LO drive.
+
+## Model stalled in its settling wait
+The model waited out the settling time with a delay of the time left, in a 1 fs time precision. With a settling
+time of 92.8474 ns the time left after the wait came out as 1e-11 ps, the delay rounded to zero, and the model
+looped at one instant for ever (the trim bench's vvp ran until it was stopped). The model now treats anything under
+1 fs as settled.
+
+## Model reader shared its counter
+The parameter reader counted the loop lines and the gain lines with one index, so a file whose gain lines came
+before or between the loop lines was refused or read with a wrong frequency grid. The logic bench's hand-written
+parameter files found it. Each kind of line now has its own counter.
