@@ -46,8 +46,9 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - The search waited 100 cycles against a 1 µs settling budget, so every window lost edges.
      - Serious
      - The search waits 200 cycles. The settling after the 7 to 8 step is measured at each corner.
-     - The bias cell's well lines settle within 154 ns with their real loads at every corner (bias development
-       bench). The settling of regen itself and the search logic stand in signoff/pending.
+     - Row trim_time (model and logic) and project row loop_settling: the trim bench runs benches/settling.sp,
+       the macro stepped from code 7 to code 8, at every corner, and the model waits that long after each code
+       change.
    * - D6
      - A die trimmed at 27 °C drifts to 76.4 GHz at 125 °C, so 82 GHz is not divided.
      - Serious
@@ -72,14 +73,19 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Serious
      - Band runs of slow_cold and slow_hot at one shared code, searched on slow silicon at the production trim
        temperature.
-     - Not built yet: it needs the trim search. It stands in signoff/pending (shared_trim_code).
+     - make trim searches once on slow silicon at 27 °C (slow_cold with temp=27) and writes that code to
+       trim/codes.spice at corner_index 4 and 5. Project rows band_76_shared_code_slow_cold,
+       band_82_shared_code_slow_cold, band_76_shared_code_slow_hot and band_82_shared_code_slow_hot run bench
+       band at that code.
    * - R2
      - A tolerance of ±2 counts is ±40 ppm, so an open-loop VCO 0.1 % high fails every code and the search
        returns code 8 with found low.
      - Serious
      - The count tolerance becomes an input sized for the open-loop VCO's error and drift, with off-frequency and
        drifting cases in the trim bench.
-     - Not built yet: the rule is part of the trim search's description in signoff/pending (trim_search_logic).
+     - The tolerance is an input of rtl/trim_search.sv. The trim bench uses 494 counts (1 %). The logic bench
+       has a VCO 0.1 % high, a VCO drifting by 0.5 % over the search and a stalled regen whose chain runs free
+       at 79 GHz / 13.19, which fails every code (row logic_bench).
    * - R3
      - Trimming the Gilbert tails changes loop gain as well as tuning, so a corner 6.5 % low loses sensitivity and
        the run of passing codes is off-centre.
@@ -130,8 +136,8 @@ and the kit's model cards. No simulation was run for that review.
      - The trim switches capacitance: a binary-weighted bank of inversion-mode sg13_hv_nmos varactor groups on
        the tuned port (sg13_hv_svaricap stops ngspice's transient at some temperatures, doc/design_notes.md), with
        a reach of ±13 % or more. The band budget is set on measured closed-loop band edges.
-     - make regen-sweep (band edges at 300 and 400 mVpp at codes 0, 8 and 15 at each corner, and whether the
-       reach exceeds the half band plus the offset), then row trim_centre.
+     - make regen-sweep (band edges at 300 and 400 mVpp at codes 0, 8 and 15 at each corner), the trim bench's
+       project row trim_run_bounded, and row trim_centre.
    * - D11
      - The feedback capacitors' share of the tank capacitance changes with the code, so the high codes have more
        loop gain and the picked code leans 2.5 GHz high.
@@ -141,8 +147,8 @@ and the kit's model cards. No simulation was run for that review.
        16 codes at typical. On the drawn regen it falls from code 0 to code 15 (±18 % at typical, ±24.4 % at
        slow_cold), because the gain chain's wiring loses gain as the resonance rises; that is open
        (signoff/pending, loop_gain_across_codes).
-     - make regen-sweep (loop gain across codes, extracted regen), then the model's H at all 16 codes and row
-       trim_centre.
+     - make regen-sweep (loop gain across codes, extracted regen), the model's H at all 16 codes, project row
+       trim_run_lean and row trim_centre. The search's pick leans low at the slow corners (doc/design_notes.md).
    * - D12
      - selft and dtemp are instance parameters that an extracted netlist does not carry, so once div2_fast is
        drawn the -40 °C operating point fails again and every fast_cold row cannot run.

@@ -13,9 +13,10 @@ make test       # unit tests, then signoff run on every configuration in signoff
 ```
 
 Both commands need the machine's own tools: `signoff` (the project's sign-off command), ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE` (for the layouts), Python 3
-with pytest, and GNU make. `.ci/run` installs the packages and runs
-`make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
+IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE` (for the layouts), Icarus
+Verilog (iverilog, vvp) for the model and the trim logic, Yosys with read_slang, OpenROAD, KLayout and the OpenROAD
+flow scripts under `$FLOW_HOME` for the logic's flow, Python 3 with pytest, and GNU make. `.ci/run` installs the
+packages, checks that the tools are there, and runs `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason.
 
 ## Block diagram
@@ -123,6 +124,23 @@ Every HBT stays within 1.5 V collector-emitter. Every current sink is an nMOS de
 above 1.2 V are sg13_hv_nmos. No product netlist sets a device parameter for the simulator's sake: the HBTs keep
 the kit's self-heating, and the latch loads are equal.
 
+The trim search (rtl/trim_search.sv) runs from the production tester's 100 MHz clock. It steps the codes 0 to 15,
+lets each settle for 200 cycles, opens a 1,000-cycle (10 µs) count window and takes the tester's count of out_p
+edges. A count within the tolerance input of the expected 49,375 (79 GHz) passes. It keeps the longest run of
+passing codes and puts out its middle, and the whole search takes 19,488 cycles (194.88 µs). The tolerance is an
+input, because the VCO runs open loop during the search. The trim bench sets it to 494 counts (1 %), well below the
+20 to 30 % by which the static dividers' own free-running rate exceeds f/16 when regen stalls.
+
+The real-number model (model/hatrex_model.sv) maps the input frequency f, amplitude A and code to the output. regen
+divides while K(A, f) |H(f/2, code)| ≥ 1, where H is regen's loop gain with the quad held switched (Tian's method,
+.ac at all 16 codes) and K the quad's conversion gain under the LO (the f/2 tone across the Gilbert outputs with the
+RF pair driven at f/2 and its loop cut, over the same tone with the quad held switched, from 1 ns transients at 100
+to 400 mVpp and 50 to 110 GHz). While it divides the output toggles at f/16; after a code change it stays still for
+the settling time that the trim bench measures on the macro. The trim bench (tools/trim.py) writes these
+parameters at each corner and then runs the search, the model and the tester's counter in Icarus at 79 GHz and
+300 mVpp (benches/trim/search_tb.sv). `make trim` writes the picked codes to trim/codes.spice, which every
+transistor bench reads by corner_index.
+
 ## Drawn core
 
 regen and div2_fast are drawn by short klayout.db scripts (layout/regen.py, layout/div2_fast.py) with the kit's
@@ -158,14 +176,23 @@ from the netlists (benches/include/vce.inc).
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
+| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 1 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean |
+| agree | Command (tools/agree.py) at typical: the closed-loop band edges at 400 mVpp at the searched code by bisection on the macro (edges to under 0.6 GHz), against the model's edges from its own characterisation | agree |
+| logic | Command (benches/logic/run.sh): the self-checking trim search bench around the model (14 cases) and the reset test, in Icarus | logic_bench, logic_reset |
+| flow | Command (tools/flow.py): the kit's stock OpenROAD flow on rtl/trim_search.sv at 100 MHz, then OpenSTA at the slow and fast Liberty corners one at a time with a 5 % derate | flow_setup, flow_hold, flow_route, flow_derate |
 | toggle (div2_fast.toml) | div2_fast alone at 39.5 GHz from emitter followers into its next stage's clock pairs, from uic | toggle |
 | regen (regen.toml) | regen alone at 79 GHz, 400 mVpp, from emitter followers | regen |
 
-The planted faults are patches that `signoff` applies to a copy: in signoff/hatrex.toml, an LO coupling capacitor
-of regen on the wrong quad base in schematic and layout alike, so that LVS still matches and function_typical must
-catch it on the extracted netlist (tests/faults/regen_lo_same_phase.patch), and div2's slave latch clocked the same
-way round as its master, caught by function_typical (tests/faults/div2_slave_same_clock.patch); in
-signoff/regen.toml, a broken feedback contact in the regen layout caught by LVS
+The planted faults are patches that `signoff` applies to a copy. In signoff/hatrex.toml:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/regen_lo_same_phase.patch | An LO coupling capacitor of regen on the wrong quad base, in schematic and layout alike, so LVS still matches | function_typical, extracted netlist |
+| tests/faults/div2_slave_same_clock.patch | div2's slave latch clocked the same way round as its master | function_typical |
+| tests/faults/tune_bit_order.patch | The well lines tune0 and tune3 swapped between the bias cell and regen | trim_centre (model) |
+| tests/faults/window_early.patch | The count window closes one cycle early | logic_bench |
+
+In signoff/regen.toml a broken feedback contact in the regen layout is caught by LVS
 (tests/faults/regen_feedback_contact.patch).
 
 `make regen-sweep` measures regen's tank (resonance, loaded Q and loop gain at every code by .ac, every corner, and
