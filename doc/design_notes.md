@@ -335,3 +335,13 @@ looped at one instant for ever (the trim bench's vvp ran until it was stopped). 
 The parameter reader counted the loop lines and the gain lines with one index, so a file whose gain lines came
 before or between the loop lines was refused or read with a wrong frequency grid. The logic bench's hand-written
 parameter files found it. Each kind of line now has its own counter.
+
+## Faster input followers did not centre slow_hot
+To flatten the quad's conversion gain at slow_hot, the input followers were tried at 8 mA (Nx=4, sixteen unit
+sinks, 150 ohm isolation, 44 ohm termination legs). K at 400 mVpp at slow_hot rose from 0.44, 0.34 and 0.24 to 0.47,
+0.41 and 0.31 at 50, 79 and 110 GHz, and the model's least input at 79 GHz at the picked code fell from 222 to
+186 mVpp. But the wider band let codes 0 to 12 pass at 300 mVpp, the run touched code 0, and the picked code 6 had
+its band centre at 400 mVpp 6.35 GHz low (trim bench, make trim). The settling bench then lost its operating point
+at fast_cold (NaN from the input followers, transient solution failed), so the change was taken back and the
+followers stay at 4 mA. The attempts on the slow_hot trim centre so far: the spiral at 37 um (5.6 GHz low) and
+these followers (6.35 GHz low).
