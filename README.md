@@ -33,14 +33,15 @@ failing item stands in signoff/pending with its reason.
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of this tree.
-Every transistor figure is at the nominal trim code 8, with the drawn regen and div2_fast simulated from their
-extracted netlists (capacitance only, parallel MOS fingers merged; see Drawn core) and inbuf, the spiral's model,
-div2, outbuf and bias from their schematics. signoff marks a row "met on the schematic" while any listed block is a
-schematic, so every "met" row below holds on that mixed netlist: each transistor row, the "typical" and mismatch
-rows too, simulated regen and div2_fast from the extracted layout and no row used regen's schematic. The model, trim
-and logic rows are not measured, because the model, the trim search and its logic are not built. signoff/pending
-lists every row that is not met and every part that is not built, with its reason, so the verdict is SIGNOFF OPEN.
+The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of the tree
+before the trim search was built (spiral inner diameter 38 µm, every corner at code 8). It is not yet this tree's:
+the model, trim, agree, logic and flow rows read "not measured" there because those parts did not exist, and the
+transistor rows ran at code 8 where this tree runs the searched codes (8, 6, 6 and 8) and a 37 µm spiral. The
+parts' own runs on this tree are given in the datasheet and in doc/design_notes.md, each with the run that made
+it. Every transistor figure below simulates the drawn regen and div2_fast from their extracted netlists
+(capacitance only, parallel MOS fingers merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias
+from their schematics. signoff marks a row "met on the schematic" while any listed block is a schematic, so every
+"met" row below holds on that mixed netlist.
 In the same run signoff/regen.toml and signoff/div2_fast.toml gave SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
