@@ -90,8 +90,9 @@ class NoBand(SweepError):
     """A code and amplitude at which no probe frequency divides: a result of the sweep, not a failed simulation."""
 
 
-# ngspice runs at once; the bisections themselves run in threads that wait here
-RUNS = threading.BoundedSemaphore(int(os.environ.get("SWEEP_WORKERS", "2")))
+# ngspice runs at once in this process (trim.py and agree.py share it); the bisections run in threads that wait here.
+# One by default: signoff gives each bench run one of the machine's cores.
+RUNS = threading.BoundedSemaphore(int(os.environ.get("SWEEP_WORKERS", "1")))
 
 
 def divides(early, late):

@@ -9,13 +9,11 @@ after the 7 to 8 code step comes from benches/settling.sp. The search and the mo
 """
 import cmath
 import concurrent.futures
-import contextlib
 import math
 import os
 import re
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import regen_sweep
@@ -56,8 +54,6 @@ let gilbert = v(xdut.xregen.op) - v(xdut.xregen.on)
 let base = v(xdut.xregen.base_p) - v(xdut.xregen.base_n)
 wrdata {name}.txt gilbert base
 """
-
-RUNS = threading.BoundedSemaphore(int(os.environ.get("TRIM_WORKERS", "2")))
 
 
 class TrimError(Exception):
@@ -121,11 +117,11 @@ def gain(path, fin):
     return abs(tone(rows, 1, half, TONE_FROM_NS * 1e-9, END_NS * 1e-9) / drive)
 
 
-def simulate(folder, name, text, shared=True):
-    """ngspice's output of one deck; shared runs take one of the RUNS slots."""
+def simulate(folder, name, text):
+    """ngspice's output of one deck, run in one of regen_sweep's RUNS slots."""
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n.include {os.environ['SIGNOFF_HEADER']}\n{text}")
-    with RUNS if shared else contextlib.nullcontext():
+    with regen_sweep.RUNS:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
@@ -159,7 +155,7 @@ def settling(folder):
     # the deck's own includes are relative to benches/
     deck = SETTLING_DECK.read_text().split("\n", 1)[1]
     deck = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", lambda found: f".include {(SETTLING_DECK.parent / found[1]).resolve()}", deck)
-    output = simulate(folder, "settling", f"{Path(os.environ['SIGNOFF_NETLIST']).read_text()}\n{deck}", shared=False)
+    output = simulate(folder, "settling", f"{Path(os.environ['SIGNOFF_NETLIST']).read_text()}\n{deck}")
     found = re.findall(r"(?m)^settle_ns\s*=\s*(\S+)", output)
     if len(found) != 1:
         raise TrimError("the settling deck printed no settle_ns")
@@ -188,11 +184,17 @@ def table_code(text, corner_index):
     return int(chain[2])
 
 
+def loop_gains(folder):
+    """regen's loop gain at all 16 codes, its one .ac deck run in one of regen_sweep's RUNS slots."""
+    with regen_sweep.RUNS:
+        return regen_sweep.loop_gains(folder, range(16))
+
+
 def characterise(folder, corner):
     """Block simulations at one corner, written as the model's parameter file in folder; returns its path and the
     conversion gains."""
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
-        loop_job = pool.submit(regen_sweep.loop_gains, folder, range(16))
+        loop_job = pool.submit(loop_gains, folder)
         settle_job = pool.submit(settling, folder)
         conversion_gains = conversion(folder, pool)
         loop = loop_job.result()
