@@ -60,10 +60,12 @@ pending:
 
 test: unit generated signoff pending
 
-# trim codes: the trim bench's search at every corner, and once on slow silicon at the production trim temperature
+# trim codes: the trim bench's search at every corner, and once on slow silicon at the production trim temperature.
+# signoff sim exits non-zero while a trim row is missed (signoff/pending); the codes are still searched, so make goes
+# on, and trim_codes.py fails unless each run printed one code.
 trim: all
-	signoff sim signoff/hatrex.toml trim --corner $(CORNERS) --samples 0 --out build/trim/corners
-	signoff sim signoff/hatrex.toml trim --corner slow_cold --at temp=27 --samples 0 --out build/trim/shared
+	-signoff sim signoff/hatrex.toml trim --corner $(CORNERS) --samples 0 --out build/trim/corners
+	-signoff sim signoff/hatrex.toml trim --corner slow_cold --at temp=27 --samples 0 --out build/trim/shared
 	python3 tools/trim_codes.py build/trim/corners build/trim/shared trim/codes.spice
 
 # regen's tank and band at every corner, the band's drift over temperature, the bank's steps over mismatch

@@ -81,7 +81,8 @@ module trim_search (
             scan        <= '0;
         end else begin
             case (state)
-                IDLE: begin
+                // a start edge begins a search from reset or after the last one; DONE holds trim and found until then
+                IDLE, DONE: begin
                     if (start) begin
                         state    <= SETTLE;
                         cycles   <= '0;
@@ -162,18 +163,6 @@ module trim_search (
                         trim  <= result;
                         found <= best_length != 5'd0;
                         done  <= 1'b1;
-                    end
-                end
-
-                DONE: begin
-                    if (start) begin
-                        state    <= SETTLE;
-                        cycles   <= '0;
-                        code     <= '0;
-                        trim     <= '0;
-                        done     <= 1'b0;
-                        found    <= 1'b0;
-                        pass_map <= '0;
                     end
                 end
 

@@ -135,7 +135,7 @@ input, because the VCO runs open loop during the search. The trim bench sets it 
 The real-number model (model/hatrex_model.sv) maps the input frequency f, amplitude A and code to the output. regen
 divides while K(A, f) |H(f/2, code)| ≥ 1, where H is regen's loop gain with the quad held switched (Tian's method,
 .ac at all 16 codes) and K the quad's conversion gain under the LO (the f/2 tone across the Gilbert outputs with the
-RF pair driven at f/2 and its loop cut, over the same tone with the quad held switched, from 1 ns transients at 100
+RF pair driven at f/2 and its loop cut, over the same tone with the quad held switched, from 0.5 ns transients at 100
 to 400 mVpp and 50 to 110 GHz). While it divides the output toggles at f/16; after a code change it stays still for
 the settling time that the trim bench measures on the macro. The trim bench (tools/trim.py) writes these
 parameters at each corner and then runs the search, the model and the tester's counter in Icarus at 79 GHz and
@@ -177,7 +177,7 @@ from the netlists (benches/include/vce.inc).
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
-| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 1 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean |
+| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean |
 | agree | Command (tools/agree.py) at typical: the closed-loop band edges at 400 mVpp at the searched code by bisection on the macro (edges to under 0.6 GHz), against the model's edges from its own characterisation | agree |
 | logic | Command (benches/logic/run.sh): the self-checking trim search bench around the model (14 cases) and the reset test, in Icarus | logic_bench, logic_reset |
 | flow | Command (tools/flow.py): the kit's stock OpenROAD flow on rtl/trim_search.sv at 100 MHz, then OpenSTA at the slow and fast Liberty corners one at a time with a 5 % derate | flow_setup, flow_hold, flow_route, flow_derate |

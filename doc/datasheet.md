@@ -71,7 +71,7 @@ every code divides 79 GHz at 300 mVpp, so the search returns code 8 and the erro
 ## Model
 
 The model divides while K(A, f) |H(f/2, code)| ≥ 1. H is regen's loop gain with the quad held switched, by .ac at all
-16 codes; K is the quad's conversion gain under the LO, from 1 ns open-loop transients at 100 to 400 mVpp and 50 to
+16 codes; K is the quad's conversion gain under the LO, from 0.5 ns open-loop transients at 100 to 400 mVpp and 50 to
 110 GHz. At typical K at 400 mVpp is 0.56 at 50 GHz and 0.50 at 110 GHz; at slow_hot it is 0.44 and 0.24. Against
 the transistors at typical, code 8, 400 mVpp, the model's band runs from 59.63 to 97.16 GHz (trim bench, make trim) and the transistors' from 59.67 to 96.78 GHz
 (agree bench's bisection, run during design), 0.07 and 0.39 % apart.

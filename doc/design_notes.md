@@ -345,3 +345,25 @@ its band centre at 400 mVpp 6.35 GHz low (trim bench, make trim). The settling b
 at fast_cold (NaN from the input followers, transient solution failed), so the change was taken back and the
 followers stay at 4 mA. The attempts on the slow_hot trim centre so far: the spiral at 37 um (5.6 GHz low) and
 these followers (6.35 GHz low).
+
+## CI timed out on the sensitivity bench at slow_cold
+The clean-clone CI of commit 8c501b8 stopped the sensitivity bench at slow_cold after its 40 minutes, seven
+bisection steps in, where it had taken 17 minutes before. Two causes. The trim and agree benches ran two or three
+ngspice processes each besides their one signoff slot, so about 20 simulations shared the 8 cores. And the settling
+deck took 15 minutes at slow_cold, slow_hot and fast_cold against 40 s at typical: the bank's charge-controlled
+varactors held the step at 1.2 ps from 1 ns to about 50 ns after the code step, 159,000 steps in 0.4 us. The trim
+and agree benches now run one ngspice at a time (tools/regen_sweep.py RUNS, SWEEP_WORKERS for the make targets),
+and the settling deck runs at chgtol 1e-12 C, which lets it step at its 0.2 ns cap: 35 s at each of the four
+corners alone, with settle_ns 92.85, 103.2, 107.2 and 80.70 ns against 92.84, 103.2, 107.2 and 80.7 ns before.
+
+## What would centre slow_hot (model study)
+To find which lever moves the slow_hot trim centre, the slow_hot parameter file of the clean-clone CI run of commit
+8c501b8 was edited and searched again in the model with the trim bench's search (a study run, not part of CI). Unedited: code
+6, 5.90 GHz low. K made flat in frequency at each amplitude (its 79 GHz value): code 6, 3.13 GHz low. The loop
+gain of every code scaled to code 8's peak, as the plan's ±5 % budget asks: code 7, 4.09 GHz low. Both together:
+code 7, 1.51 GHz low, still over the 1.5 GHz limit. The loop gain lowered by 15 % at every code: code 6, 4.32 GHz
+low, with the least input at 79 GHz up from 229 to 271 mVpp. So a flatter LO drive and an even loop gain together
+come near the limit but not within it; the rest is the band's width at 300 mVpp (16 to 18 GHz at slow_hot) against
+the bank's steps, which grow with the code because the resonance goes as the inverse square root of the
+capacitance. The cure at the cause is a tank of higher loaded Q (3.7 at slow_hot against the plan's 6), which
+narrows the band at 300 mVpp without raising the least input.
