@@ -61,7 +61,8 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - The CI budget did not close (206 to 700 CPU minutes).
      - Serious
      - Short judged runs, bisection in one deck, characterisation by .ac and open-loop runs.
-     - Measured run times in doc/run_times.md and the CI wall time in the README.
+     - Measured run times in doc/run_times.md and the CI wall time in the README: 59.4 minutes on a clean clone of
+       commit 42af390 against the 30 aimed at, with the spec check 31 minutes and the fault check 26.
    * - D8
      - Vbe at -40 °C is 0.99 V, which put the quad near 1.4 V.
      - Minor

@@ -33,56 +33,62 @@ failing item stands in signoff/pending with its reason.
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of the tree
-before the trim search was built (spiral inner diameter 38 µm, every corner at code 8). It is not yet this tree's:
-the model, trim, agree, logic and flow rows read "not measured" there because those parts did not exist, and the
-transistor rows ran at code 8 where this tree runs the searched codes (8, 6, 6 and 8) and a 37 µm spiral. The
-parts' own runs on this tree are given in the datasheet and in doc/design_notes.md, each with the run that made
-it. Every transistor figure below simulates the drawn regen and div2_fast from their extracted netlists
-(capacitance only, parallel MOS fingers merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias
-from their schematics. signoff marks a row "met on the schematic" while any listed block is a schematic, so every
-"met" row below holds on that mixed netlist.
-In the same run signoff/regen.toml and signoff/div2_fast.toml gave SIGNOFF PASS.
+The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of commit
+42af390, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
+simulates the drawn regen and div2_fast from their extracted netlists (capacitance only, parallel MOS fingers
+merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias from their schematics, each corner at
+the code that the trim search picked there (trim/codes.spice). signoff marks a row "met on the schematic" while any
+listed block is a schematic, so every "met" row below holds on that mixed netlist. The model rows come from the trim
+bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.toml gave SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divides by 16 at 79 GHz and 400 mVpp, typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
 | Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 226.56 | mVpp | slow_hot | 46.875 | 226.56 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.52 | mVpp | slow_hot | 617.52 | 681.38 | met on the schematic |
-| Output duty cycle (transistors) | at least 45, at most 55 | 49.994 | % | slow_cold | 49.994 | 50.001 | met on the schematic |
+| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 234.38 | mVpp | slow_hot | 54.688 | 234.38 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.6 | mVpp | slow_hot | 617.6 | 681.41 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 49.998 | % | slow_hot | 49.998 | 50.001 | met on the schematic |
 | Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3982 | V | fast_cold | 1.2953 | 1.3982 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4009 | V | slow_cold vdd=3.465 | 1.3152 | 1.4009 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3971 | V | fast_cold | 1.2956 | 1.3971 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3135 | 1.4005 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.372 | mA | typical | 62.372 | 62.372 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
-| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08251 | mVpp | fast_cold | 0.04722 | 0.08251 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08251 | mVpp | fast_cold | 0.04709 | 0.08251 | met on the schematic |
 | Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7812 | us | slow_cold | 2.4848 | 4.7812 | met on the schematic |
-| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 |  | GHz |  |  |  | not measured |
-| Trim search duration (model and logic) | at most 200 |  | us |  |  |  | not measured |
-| The transistor benches run at the code that the search picked (1 when they do) | at least 1 |  |  |  |  |  | not measured |
-| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit |  | GHz |  |  |  | not measured (stretch) |
-| Model against transistor band edges at 400 mVpp, typical | at most 3 |  | % |  |  |  | not measured |
-| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 |  | GHz |  |  |  | not measured (stretch) |
-| Failed checks of the self-checking trim bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Timing derate applied in the flow | at least 5 |  | % |  |  |  | not measured |
+| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 5.891 | GHz | slow_hot | 0.6063 | 5.891 | missed on the schematic |
+| Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
+| The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
+| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.059 | measured on the schematic (stretch) |
+| Model against transistor band edges at 400 mVpp, typical | at most 3 | 0.393 | % | typical | 0.393 | 0.393 | met on the schematic |
+| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.763 | GHz | slow_hot | 97.763 | 120 | met on the schematic (stretch) |
+| Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.5159 | ns | typical | 2.5159 | 2.5159 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1064 | ns | typical | 0.1064 | 0.1064 | met |
+| Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 15.999 |  | typical temp=-40 | 15.999 | 16 | met on the schematic |
+| Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 107.2 | ns | slow_hot | 80.7 | 107.2 | met on the schematic |
+| The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1578 | missed on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 
-Per corner, the least input at 79 GHz is 102 (typical), 180 (slow_cold), 227 (slow_hot) and 47 mVpp (fast_cold),
-and the output swing 652, 637, 618 and 681 mVpp. The TIA row reads 180 degrees because the TIA's own loop gain stays
-below 0 dB at every frequency (about -4 dB at typical), so it cannot ring. At fast_cold the supply is already
-3.465 V, so both Vce rows take the same run there. The no-input row runs at code 0, the code of highest peak loop
-gain at every corner on the extracted regen. The whole `.ci/run` took 22.4 minutes on the 8-core machine, with one
-ngspice run of another bench beside it for its first 7 minutes.
+Per corner, the least input at 79 GHz is 109.4, 164.1, 234.4, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
+output swing 652, 637, 618, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. The TIA row
+reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -4 dB at typical), so
+it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run there. The no-input
+row runs at code 0, the code of highest peak loop gain at every corner on the extracted regen. The whole `.ci/run`
+took 59.4 minutes on the 8-core machine, against the 30 minutes that the specification aims at: the spec check took
+31 minutes, with the agree bench's 17.9-minute run last, and the fault check 26 minutes, most of it the trim bench
+at four corners under the bit-order fault (doc/run_times.md has each bench's runs).
 
 ## Ports
 
@@ -190,7 +196,7 @@ The planted faults are patches that `signoff` applies to a copy. In signoff/hatr
 |---|---|---|
 | tests/faults/regen_lo_same_phase.patch | An LO coupling capacitor of regen on the wrong quad base, in schematic and layout alike, so LVS still matches | function_typical, extracted netlist |
 | tests/faults/div2_slave_same_clock.patch | div2's slave latch clocked the same way round as its master | function_typical |
-| tests/faults/tune_bit_order.patch | The well lines tune0 and tune3 swapped between the bias cell and regen | trim_centre (model) |
+| tests/faults/tune_bit_order.patch | The well lines tune0 and tune3 swapped between the bias cell and regen | trim_centre (model); not yet counted as caught, because trim_centre fails at slow_hot without it (signoff/pending) |
 | tests/faults/window_early.patch | The count window closes one cycle early | logic_bench |
 
 In signoff/regen.toml a broken feedback contact in the regen layout is caught by LVS

@@ -363,7 +363,7 @@ To find which lever moves the slow_hot trim centre, the slow_hot parameter file 
 gain of every code scaled to code 8's peak, as the plan's ±5 % budget asks: code 7, 4.09 GHz low. Both together:
 code 7, 1.51 GHz low, still over the 1.5 GHz limit. The loop gain lowered by 15 % at every code: code 6, 4.32 GHz
 low, with the least input at 79 GHz up from 229 to 271 mVpp. So a flatter LO drive and an even loop gain together
-come near the limit but not within it; the rest is the band's width at 300 mVpp (16 to 18 GHz at slow_hot) against
+come near the limit but not within it; the rest is the band's width at 300 mVpp (11 to 18 GHz over the passing codes 3 to 10 at slow_hot) against
 the bank's steps, which grow with the code because the resonance goes as the inverse square root of the
 capacitance. The cure at the cause is a tank of higher loaded Q (3.7 at slow_hot against the plan's 6), which
 narrows the band at 300 mVpp without raising the least input.
