@@ -58,8 +58,9 @@ save v(xdut.tune0) v(xdut.tune1) v(xdut.tune2) v(xdut.tune3) v(xdut.ngain) v(xdu
 * with "timestep too small" at typical. The bank's RF-card varactors (swnqs=5) bound the step by their charge's
 * truncation error: with the default chgtol of 1e-14 C it stayed under 0.3 ps at every corner but typical, and with
 * 1e-13 C it stayed at 1.2 ps until about 50 ns after the step at slow_cold (159,000 steps, 15 minutes). With
-* 1e-12 C it runs at the 0.2 ns cap at all four corners, and settle_ns and every line's time moved by less than
-* 0.01 ns at typical and slow_cold, because the lines settle over 5 to 110 ns, many steps long at the cap.
+* 1e-12 C it runs at the 0.2 ns cap at all four corners, settle_ns moved by less than 0.02 ns at each of them and
+* every line's time by less than 0.01 ns at typical and slow_cold, because the lines settle over 5 to 110 ns, many
+* steps long at the cap.
 option chgtol=1e-12
 tran 0.2n $&stop_time 0 0.2n
 

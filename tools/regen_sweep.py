@@ -91,7 +91,7 @@ class NoBand(SweepError):
 
 
 # ngspice runs at once in this process (trim.py and agree.py share it); the bisections run in threads that wait here.
-# One by default: signoff gives each bench run one of the machine's cores.
+# One by default, so that a bench run is one simulation beside the others that signoff runs at once.
 RUNS = threading.BoundedSemaphore(int(os.environ.get("SWEEP_WORKERS", "1")))
 
 

@@ -27,11 +27,12 @@ SOURCES = ["rtl/trim_search.sv", "model/hatrex_model.sv", "benches/logic/edge_co
 
 CONVERSION_VPP = [0.1, 0.2, 0.3, 0.4]
 CONVERSION_GHZ = [50, 65, 79, 95, 110]
+# the RF pair's base drive: a 1 mV sine on each base in opposite phase, so tone() reads 2 mV across the bases
 DRIVE_VPP = 2e-3
 QUAD_HOLD = 100e-6
 # Each run is 0.5 ns and the tone is read over its last 0.25 ns. The open-loop quad settles within 0.25 ns: on the
-# 1 ns runs of all 20 amplitude and frequency points at the four corners, K read over 0.25 to 0.5 ns lay within
-# 0.4 % of K read over 0.5 to 1 ns.
+# 1 ns runs of all 20 amplitude and frequency points at the four corners (trim bench in the clean-clone CI run of
+# commit 8c501b8), K read over 0.25 to 0.5 ns lay within 0.4 % of K read over 0.5 to 1 ns.
 END_NS = 0.5
 TONE_FROM_NS = 0.25
 

@@ -352,9 +352,13 @@ bisection steps in, where it had taken 17 minutes before. Two causes. The trim a
 ngspice processes each besides their one signoff slot, so about 20 simulations shared the 8 cores. And the settling
 deck took 15 minutes at slow_cold, slow_hot and fast_cold against 40 s at typical: the bank's charge-controlled
 varactors held the step at 1.2 ps from 1 ns to about 50 ns after the code step, 159,000 steps in 0.4 us. The trim
-and agree benches now run one ngspice at a time (tools/regen_sweep.py RUNS, SWEEP_WORKERS for the make targets),
+and agree benches now run one ngspice at a time (tools/regen_sweep.py RUNS; SWEEP_WORKERS raises it for a run by hand),
 and the settling deck runs at chgtol 1e-12 C, which lets it step at its 0.2 ns cap: 35 s at each of the four
-corners alone, with settle_ns 92.85, 103.2, 107.2 and 80.70 ns against 92.84, 103.2, 107.2 and 80.7 ns before.
+corners alone, with settle_ns 92.85, 103.2, 107.2 and 80.70 ns against 92.84, 103.2, 107.2 and 80.7 ns before
+(the trim bench's settling decks of that CI run, rerun by hand at each chgtol). make trim stopped after its first
+step, because signoff sim exits non-zero while a trim row is missed; it now goes on, and trim_codes.py still
+fails unless each run printed one code. Putting the longest benches first in signoff/hatrex.toml did not start
+them earlier in the next CI run (the trim and agree runs started 18 minutes in, against 11), so it was taken back.
 
 ## What would centre slow_hot (model study)
 To find which lever moves the slow_hot trim centre, the slow_hot parameter file of the clean-clone CI run of commit
