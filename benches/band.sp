@@ -9,7 +9,7 @@ set wr_vecnames
 * lower band edge
 alterparam fin = 76e9
 reset
-tran 0.25p 4n
+tran 0.5p 4n
 let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
 let out_d = v(out_p) - v(out_n)
 wrdata band76.txt tank_d out_d
@@ -18,7 +18,7 @@ destroy all
 * upper band edge
 alterparam fin = 82e9
 reset
-tran 0.25p 4n
+tran 0.5p 4n
 let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
 let out_d = v(out_p) - v(out_n)
 wrdata band82.txt tank_d out_d

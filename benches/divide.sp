@@ -3,7 +3,7 @@ Hatrex divide bench: 79 GHz at 400 mVpp differential, trimmed code
 .include include/macro.spice
 
 .control
-tran 0.25p 4n
+tran 0.5p 4n
 
 let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
 let out_d = v(out_p) - v(out_n)

@@ -56,7 +56,7 @@ xmns next_s_tail nbias 0 0 sg13_hv_nmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=
 
 .control
 save tank_p tank_n out_p out_n
-tran 0.25p 4n
+tran 0.5p 4n
 
 let tank_d = v(tank_p) - v(tank_n)
 let out_d = v(out_p) - v(out_n)

@@ -17,7 +17,7 @@ repeat 6
   let middle = ($low + $high)/2
   alterparam ain = $&middle
   reset
-  tran 0.25p $&end
+  tran 0.5p $&end
   let early = 0
   let late = 0
   let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
@@ -47,7 +47,7 @@ repeat 5
   alterparam boost = $&boost_value
   alterparam ain = $high
   reset
-  tran 0.25p 6n
+  tran 0.5p 6n
   let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
   let out_d = v(out_p) - v(out_n)
   let first = 0

@@ -10,7 +10,7 @@ Hatrex no-input bench: regen after the kick with no input, at the code of highes
 let code_value = idle_code
 alterparam code = $&code_value
 reset
-tran 0.25p 3n
+tran 0.5p 3n
 
 * regen's own loop output, and its output pins, where the first divider's free-running clock pair kicks back
 let idle_d = v(xdut.xregen.fb_p) - v(xdut.xregen.fb_n)

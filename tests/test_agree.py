@@ -101,11 +101,53 @@ def test_start_that_does_not_divide_raises(tmp_path, monkeypatch):
         agree.transistor_band(tmp_path, 8, 0.4)
 
 
-def test_failed_simulation_is_not_an_edge(tmp_path, monkeypatch):
-    monkeypatch.setattr(regen_sweep, "simulate", Band(45.17e9, 95.83e9, broken="upper_3"))
+@pytest.mark.parametrize("guesses, broken", [(None, "upper_3"), ((45.6e9, 95.3e9), "upper_1"), ((48.0e9, 92.0e9), "upper_wide1")])
+def test_failed_simulation_is_not_an_edge(tmp_path, monkeypatch, guesses, broken):
+    monkeypatch.setattr(regen_sweep, "simulate", Band(45.17e9, 95.83e9, broken=broken))
     with pytest.raises(regen_sweep.SweepError) as caught:
-        agree.transistor_band(tmp_path, 8, 0.4)
+        agree.transistor_band(tmp_path, 8, 0.4, guesses)
     assert not isinstance(caught.value, (agree.OutOfRange, regen_sweep.NoBand))
+
+
+def test_search_from_good_guesses_finds_both_edges_in_fewer_runs(tmp_path, monkeypatch):
+    band = Band(45.17e9, 95.83e9)
+    monkeypatch.setattr(regen_sweep, "simulate", band)
+    lower, upper = agree.transistor_band(tmp_path, 8, 0.4, (45.6e9, 95.3e9))
+    assert lower == pytest.approx(45.17e9, abs=0.3e9)
+    assert upper == pytest.approx(95.83e9, abs=0.3e9)
+    for side, guess in (("lower", 45.6e9), ("upper", 95.3e9)):
+        runs = [fin for name, fin, *_ in band.runs if f"_{side}_" in name]
+        assert 3 <= len(runs) <= 5
+        assert all(abs(fin - guess) <= agree.MARGIN_HZ for fin in runs)
+    names = [name for name, *_ in band.runs]
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("guesses", [(48.0e9, 92.0e9), (42.0e9, 99.5e9)])
+def test_guesses_off_either_way_widen_to_the_true_edges(tmp_path, monkeypatch, guesses):
+    # first the true edges lie outside the brackets, then inside them, on each side
+    band = Band(45.17e9, 95.83e9)
+    monkeypatch.setattr(regen_sweep, "simulate", band)
+    lower, upper = agree.transistor_band(tmp_path, 8, 0.4, guesses)
+    assert lower == pytest.approx(45.17e9, abs=0.3e9)
+    assert upper == pytest.approx(95.83e9, abs=0.3e9)
+    assert any("_wide" in name for name, *_ in band.runs)
+    names = [name for name, *_ in band.runs]
+    assert len(names) == len(set(names))
+
+
+def test_guess_at_the_range_end_does_not_widen_past_it(tmp_path, monkeypatch):
+    band = Band(45.17e9, 126e9)
+    monkeypatch.setattr(regen_sweep, "simulate", band)
+    with pytest.raises(agree.OutOfRange):
+        agree.transistor_band(tmp_path, 8, 0.4, (45.6e9, 119.5e9))
+    assert max(fin for _, fin, *_ in band.runs) == 120e9
+
+
+def test_guess_past_the_start_still_needs_the_start_to_divide(tmp_path, monkeypatch):
+    monkeypatch.setattr(regen_sweep, "simulate", Band(79.2e9, 79.4e9))
+    with pytest.raises(regen_sweep.NoBand):
+        agree.transistor_band(tmp_path, 8, 0.4, (79.5e9, 79.1e9))
 
 
 def test_edge_error_takes_the_worse_edge_in_either_order():
@@ -122,14 +164,17 @@ def test_edge_error_takes_the_worse_edge_in_either_order():
 def fake_model(monkeypatch, tmp_path, edges):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER_INDEX", "0")
-    monkeypatch.setattr(agree.trim, "characterise", lambda folder, corner: (tmp_path / "model.par", {}, 90.0))
+    monkeypatch.setattr(agree.trim, "characterise", lambda folder, corner, amplitudes: (tmp_path / "model.par", {}, 90.0))
     monkeypatch.setattr(agree.trim, "model_band", lambda folder, path, code, mvpp: edges)
 
 
 def test_printed_agreement(tmp_path, monkeypatch, capsys):
     fake_model(monkeypatch, tmp_path, (45.5, 95.0))
-    monkeypatch.setattr(regen_sweep, "simulate", Band(45.17e9, 95.83e9))
+    band = Band(45.17e9, 95.83e9)
+    monkeypatch.setattr(regen_sweep, "simulate", band)
     agree.main()
+    # the transistor search starts at the model's edges
+    assert all(min(abs(fin - 45.5e9), abs(fin - 95.0e9)) <= agree.MARGIN_HZ for _, fin, *_ in band.runs)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["transistor_lower_ghz"]) == pytest.approx(45.17, abs=0.3)
     assert float(printed["transistor_upper_ghz"]) == pytest.approx(95.83, abs=0.3)

@@ -90,3 +90,22 @@ def test_table_code_reads_the_generated_table():
     assert [trim.table_code(text, index) for index in range(6)] == [7, 5, 11, 9, 6, 6]
     text = trim_codes.table([9, 11, 5, 7], 10, "slow cold temp 27")
     assert [trim.table_code(text, index) for index in range(6)] == [9, 11, 5, 7, 10, 10]
+
+
+def test_nodesets_from_an_operating_point():
+    printed = """Circuit: * op
+vcc = 3.300000000e+00
+xdut.xregen.op = 2.912345678e+00
+xdut.lo_n = -1.5e-03
+vcc#branch = -6.2e-02
+l.xdut.xspiral.ln#branch = 1.4e-03
+No. of Data Rows : 1
+"""
+    lines = trim.nodesets(printed).splitlines()
+    assert lines == [".nodeset v(vcc)=3.3", ".nodeset v(xdut.xregen.op)=2.91235", ".nodeset v(xdut.lo_n)=-0.0015"]
+
+
+def test_nodesets_refuse_a_garbled_or_empty_operating_point():
+    for printed in ["xdut.xregen.op = nan\n", "xdut.xregen.op = 2.9V3\n", "vcc#branch = -6.2e-02\n", ""]:
+        with pytest.raises(trim.TrimError):
+            trim.nodesets(printed)

@@ -37,7 +37,7 @@ POINT = """
 .control
 alterparam code = {code}
 reset
-tran 0.25p {end}n
+tran 0.5p {end}n
 let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran early pp tank_d from={early_from}n to={early_to}n
 meas tran late pp tank_d from={late_from}n to={end}n
@@ -215,12 +215,13 @@ def gain_at(gains, frequency):
     raise SweepError(f"{frequency / 1e9:.4g} GHz lies outside the sweep")
 
 
-def loop_gains(folder, codes):
-    """Per code: the loop gain T as (Hz, complex) pairs over the sweep."""
+def loop_gains(folder, codes, hint=""):
+    """Per code: the loop gain T as (Hz, complex) pairs over the sweep; hint is SPICE text that goes in the deck
+    (.nodeset lines)."""
     netlist = cut_rf_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text = LOOP.format(macro=MACRO, hold=QUAD_HOLD, minus_hold=-QUAD_HOLD, codes=" ".join(map(str, codes)))
     try:
-        stability.simulate(folder, "loop", f"{netlist}\n{text}")
+        stability.simulate(folder, "loop", f"{netlist}\n{hint}\n{text}")
     except stability.BadInput as error:
         raise SweepError(str(error)) from None
     found = {}

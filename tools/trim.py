@@ -53,7 +53,7 @@ alterparam code = 8
 .end
 """
 RUN = """reset
-tran 0.25p {end}n
+tran 0.5p {end}n
 let gilbert = v(xdut.xregen.op) - v(xdut.xregen.on)
 let base = v(xdut.xregen.base_p) - v(xdut.xregen.base_n)
 wrdata {name}.txt gilbert base
@@ -134,23 +134,50 @@ def simulate(folder, name, text):
     return done.stdout
 
 
-def conversion_at(folder, netlist, fin):
-    """{amplitude Vpp: K} at one input frequency."""
+def conversion_at(folder, netlist, fin, amplitudes):
+    """{amplitude Vpp: K} at one input frequency; netlist holds the cut macro and its .nodeset hint."""
     tag = f"k{fin / 1e9:g}"
     runs = RUN.format(end=END_NS, name=f"{tag}_held") + "alterparam hold = 0\n"
-    for ain in CONVERSION_VPP:
+    for ain in amplitudes:
         runs += f"alterparam ain = {ain}\n" + RUN.format(end=END_NS, name=f"{tag}_a{ain * 1e3:g}")
     text = CONVERSION.format(fin=fin, macro=MACRO, hold=QUAD_HOLD, half_drive=DRIVE_VPP / 2,
                              minus_half_drive=-DRIVE_VPP / 2, half_fin=fin / 2, runs=runs)
     simulate(folder, tag, f"{netlist}\n{text}")
     held = gain(folder / f"{tag}_held.txt", fin)
-    return {ain: gain(folder / f"{tag}_a{ain * 1e3:g}.txt", fin) / held for ain in CONVERSION_VPP}
+    return {ain: gain(folder / f"{tag}_a{ain * 1e3:g}.txt", fin) / held for ain in amplitudes}
 
 
-def conversion(folder, pool):
+def operating_point(folder, netlist):
+    """.nodeset lines from the held reference's operating point, for this run's later decks. From the bench's bias hint
+    alone ngspice takes about 5,000 iterations (5 s) to find it at fast_cold, in each of some 60 runs."""
+    runs = "reset\nop\nprint all\n"
+    text = CONVERSION.format(fin=79e9, macro=MACRO, hold=QUAD_HOLD, half_drive=DRIVE_VPP / 2,
+                             minus_half_drive=-DRIVE_VPP / 2, half_fin=79e9 / 2, runs=runs)
+    return nodesets(simulate(folder, "op", f"{netlist}\n{text}"))
+
+
+def nodesets(printed):
+    """A .nodeset line for each node voltage in ngspice's 'print all' of an operating point; branch currents are
+    left out."""
+    lines = []
+    for name, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", printed):
+        if "#" in name or "(" in name:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise TrimError(f"the operating point printed {name} = {value}") from None
+        if not math.isfinite(volts):
+            raise TrimError(f"the operating point printed {name} = {value}")
+        lines.append(f".nodeset v({name})={volts:.6g}")
+    if not lines:
+        raise TrimError("the operating point printed no node voltages")
+    return "\n".join(lines)
+
+
+def conversion(folder, pool, netlist, amplitudes=CONVERSION_VPP):
     """{(amplitude Vpp, frequency GHz): K}."""
-    netlist = regen_sweep.cut_rf_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    jobs = {ghz: pool.submit(conversion_at, folder, netlist, ghz * 1e9) for ghz in CONVERSION_GHZ}
+    jobs = {ghz: pool.submit(conversion_at, folder, netlist, ghz * 1e9, amplitudes) for ghz in CONVERSION_GHZ}
     return {(ain, ghz): value for ghz, job in jobs.items() for ain, value in job.result().items()}
 
 
@@ -188,19 +215,21 @@ def table_code(text, corner_index):
     return int(chain[2])
 
 
-def loop_gains(folder):
+def loop_gains(folder, hint):
     """regen's loop gain at all 16 codes, its one .ac deck run in one of regen_sweep's RUNS slots."""
     with regen_sweep.RUNS:
-        return regen_sweep.loop_gains(folder, range(16))
+        return regen_sweep.loop_gains(folder, range(16), hint)
 
 
-def characterise(folder, corner):
+def characterise(folder, corner, amplitudes=CONVERSION_VPP):
     """Block simulations at one corner, written as the model's parameter file in folder; returns its path and the
-    conversion gains."""
+    conversion gains at the amplitudes (Vpp)."""
+    netlist = regen_sweep.cut_rf_pair(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    hint = operating_point(folder, netlist)
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
-        loop_job = pool.submit(loop_gains, folder)
+        loop_job = pool.submit(loop_gains, folder, hint)
         settle_job = pool.submit(settling, folder)
-        conversion_gains = conversion(folder, pool)
+        conversion_gains = conversion(folder, pool, f"{netlist}\n{hint}", amplitudes)
         loop = loop_job.result()
         settle_ns = settle_job.result()
     parameter_file = folder / "model.par"
