@@ -158,3 +158,63 @@ and the kit's model cards. No simulation was run for that review.
        DC operating point of the latches.
      - Every locked row at fast_cold and in the ten mismatch samples at typical, and benches/div2_fast.sp at
        every corner.
+
+Review of the trim-centring change
+----------------------------------
+
+The drawn core met every transistor row, but the searched code's band centre missed 79 GHz by 5.9 GHz at slow_hot
+and the run of passing codes was bounded only at the slow corners. The plan's tank and trim budgets were rewritten
+from the drawn core's measured K, H, G and Q and a model study on the trim bench's parameter files, and its CI
+budget from measured run times. One reviewer with no part in the change read it against the specification, the
+limits, the circuit, the notes, the search and the model, and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D13
+     - One pass map places the centre only within half a step of the run's middle, and an even run leaves a whole
+       step in doubt: with code 8 at 79 GHz and W = ±9.4 %, codes 4 to 11 pass and the lower middle code is
+       1.72 GHz low.
+     - Critical
+     - The middle rule (lower or upper code on a tie, or the code nearest the run's middle in frequency) is chosen
+       by the worst centre error in the model over tank shifts of up to ±1 step at each corner.
+     - Not covered yet. The search takes the lower middle code of an even run that touches neither end; the make
+       target over shifted parameter files is not built (signoff/pending, middle_rule).
+   * - D14
+     - Moving the T² rise out of the RF pair puts the TIA's followers at 1.50 V Vce before any swing and
+       saturates the centre-tap follower.
+     - Critical
+     - The RF pair keeps ngain, and the LO path itself is to hold its amplitude to 110 GHz at slow_hot.
+     - Rows vce and vce_high_supply at every corner (the RF pair is still on ngain), and the trim bench's K at
+       each amplitude and frequency at every corner. The LO path still loses 2:1 from 50 to 110 GHz at slow_hot
+       (signoff/pending, gain_chain_bandwidth).
+   * - D15
+     - The G budget had an empty window: a 1.6:1 spread lets the top corner's run go unbounded, and the loop pair's
+       offset asks G of about 2.1 at slow_hot.
+     - Critical
+     - Division at 250 mVpp at slow_hot over five mismatch samples is a project row, the loop pair's offset is cured
+       before G is narrowed, and the window 1.3 to 1.6 at Q ≥ 5 is named at each corner.
+     - Project row least_input_mismatch (bench divide, slow_hot, 250 mVpp, samples 1 to 5), missed in every
+       sample (signoff/pending), and trim_run_bounded. The trim bench does not print G yet
+       (signoff/pending, gain_chain_bandwidth).
+   * - D16
+     - Raising K at 110 GHz raises it at 79 GHz too, so a steeper K cure widens the band; the 8 mA followers made
+       codes 0 to 12 pass and the pick 6.35 GHz low.
+     - Serious
+     - K's slope, H and Q move together, with G at slow_hot between 1.25 and the bounded-run limit for its Q.
+     - In part: the trim bench's K figures at slow_hot and rows sensitivity and trim_centre. G at slow_hot is not
+       printed yet (signoff/pending, gain_chain_bandwidth).
+   * - D17
+     - The spec runs took 205 CPU-minutes and the fault check repeated the trim bench, so CI could not reach 30
+       minutes, and on a slower machine the sensitivity bench ran past its limit.
+     - Serious
+     - CPU-minutes cut by measured levers (the transient's step and charge tolerance, the operating point found
+       once in the trim bench, the agree bench started from the model's edges), the sensitivity bench's 6 ns
+       counted run kept, and every bench's minutes sized for a machine twice as slow.
+     - doc/run_times.md from the clean-clone CI run, and the whole run's time in the README.

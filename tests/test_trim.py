@@ -109,3 +109,17 @@ def test_nodesets_refuse_a_garbled_or_empty_operating_point():
     for printed in ["xdut.xregen.op = nan\n", "xdut.xregen.op = 2.9V3\n", "vcc#branch = -6.2e-02\n", ""]:
         with pytest.raises(trim.TrimError):
             trim.nodesets(printed)
+
+
+@pytest.mark.parametrize("iterations, hinted", [(5313, True), (677, False), (1000, False), (1001, True)])
+def test_hint_only_where_the_operating_point_is_slow(tmp_path, monkeypatch, iterations, hinted):
+    printed = f"vcc = 3.3\nxdut.xregen.op = 2.9\nTotal iterations = {iterations}\n"
+    monkeypatch.setattr(trim, "simulate", lambda folder, name, text: printed)
+    hint = trim.operating_point(tmp_path, "* netlist")
+    assert (hint == ".nodeset v(vcc)=3.3\n.nodeset v(xdut.xregen.op)=2.9") if hinted else hint == ""
+
+
+def test_operating_point_without_an_iteration_count_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "simulate", lambda folder, name, text: "vcc = 3.3\n")
+    with pytest.raises(trim.TrimError):
+        trim.operating_point(tmp_path, "* netlist")

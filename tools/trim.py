@@ -35,6 +35,7 @@ QUAD_HOLD = 100e-6
 # commit 8c501b8), K read over 0.25 to 0.5 ns lay within 0.4 % of K read over 0.5 to 1 ns.
 END_NS = 0.5
 TONE_FROM_NS = 0.25
+HINT_ITERATIONS = 1000
 
 # one deck a frequency: the held reference first, then each LO amplitude
 CONVERSION = """
@@ -148,12 +149,19 @@ def conversion_at(folder, netlist, fin, amplitudes):
 
 
 def operating_point(folder, netlist):
-    """.nodeset lines from the held reference's operating point, for this run's later decks. From the bench's bias hint
-    alone ngspice takes about 5,000 iterations (5 s) to find it at fast_cold, in each of some 60 runs."""
-    runs = "reset\nop\nprint all\n"
-    text = CONVERSION.format(fin=79e9, macro=MACRO, hold=QUAD_HOLD, half_drive=DRIVE_VPP / 2,
-                             minus_half_drive=-DRIVE_VPP / 2, half_fin=79e9 / 2, runs=runs)
-    return nodesets(simulate(folder, "op", f"{netlist}\n{text}"))
+    """.nodeset lines from the loop deck's operating point at code 8, for this run's later decks, or none where
+    ngspice finds that point in HINT_ITERATIONS or fewer. From the bench's bias hint alone it takes 5,313 iterations
+    (5 s) at fast_cold, in each of some 60 runs, and about 20 from the nodesets. But ngspice loads every nodeset on
+    each iteration, so at slow_hot, where the nodesets did not cut its 677 iterations, they made each point five
+    times slower."""
+    loop = regen_sweep.LOOP.format(macro=MACRO, hold=QUAD_HOLD, minus_hold=-QUAD_HOLD, codes="8")
+    text = loop.split(".control")[0] + ".control\nalterparam code = 8\nreset\nop\nprint all\nrusage totiter\n.endc\n.end\n"
+    printed = simulate(folder, "op", f"{netlist}\n{text}")
+    found = re.findall(r"(?m)^Total iterations\s*=\s*(\d+)\s*$", printed)
+    if len(found) != 1:
+        raise TrimError("the operating point printed no iteration count")
+    hint = nodesets(printed)
+    return hint if int(found[0]) > HINT_ITERATIONS else ""
 
 
 def nodesets(printed):
