@@ -29,6 +29,7 @@ HIGHEST_GHZ = 110
 EDGE_STEPS = 5
 AMPLITUDE_TOP = 0.6
 AMPLITUDE_STEPS = 5
+# Band edges reach 110 GHz, so the points keep 0.25 ps steps where the fixed-frequency benches take 0.5 ps
 END_NS = 2.5
 
 POINT = """
@@ -37,7 +38,7 @@ POINT = """
 .control
 alterparam code = {code}
 reset
-tran 0.5p {end}n
+tran 0.25p {end}n
 let tank_d = v(xdut.tank_p) - v(xdut.tank_n)
 meas tran early pp tank_d from={early_from}n to={early_to}n
 meas tran late pp tank_d from={late_from}n to={end}n

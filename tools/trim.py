@@ -30,9 +30,10 @@ CONVERSION_GHZ = [50, 65, 79, 95, 110]
 # the RF pair's base drive: a 1 mV sine on each base in opposite phase, so tone() reads 2 mV across the bases
 DRIVE_VPP = 2e-3
 QUAD_HOLD = 100e-6
-# Each run is 0.5 ns and the tone is read over its last 0.25 ns. The open-loop quad settles within 0.25 ns: on the
-# 1 ns runs of all 20 amplitude and frequency points at the four corners (trim bench in the clean-clone CI run of
-# commit 8c501b8), K read over 0.25 to 0.5 ns lay within 0.4 % of K read over 0.5 to 1 ns.
+# Each run is 0.5 ns at steps of 0.25 ps and the tone is read over its last 0.25 ns. With 0.5 ps steps K at 110 GHz
+# read 5 % low at slow_hot against a 0.125 ps run, and with 0.25 ps steps 1 % low. The open-loop quad settles within
+# 0.25 ns: on the 1 ns runs of all 20 amplitude and frequency points at the four corners (trim bench in the
+# clean-clone CI run of commit 8c501b8), K read over 0.25 to 0.5 ns lay within 0.4 % of K read over 0.5 to 1 ns.
 END_NS = 0.5
 TONE_FROM_NS = 0.25
 HINT_ITERATIONS = 1000
@@ -54,7 +55,7 @@ alterparam code = 8
 .end
 """
 RUN = """reset
-tran 0.5p {end}n
+tran 0.25p {end}n
 let gilbert = v(xdut.xregen.op) - v(xdut.xregen.on)
 let base = v(xdut.xregen.base_p) - v(xdut.xregen.base_n)
 wrdata {name}.txt gilbert base

@@ -172,19 +172,21 @@ deck includes the shared bench benches/include/macro.spice: a 50 ohm source at a
 pins from vdig through 1 kohm at the code of trim/codes.spice, 100 fF loads, the bias core's operating-point hint
 and the kick (benches/include/kick.spice). Division is judged on regen's own tank envelope between two late windows
 after the kick, and the ÷16 count of the output confirms it (tools/judge.py). The envelope rule's numbers are
-defined once, in benches/include/envelope.spice, which the decks and the judge both read. The largest
+defined once, in benches/include/envelope.spice, which the decks and the judge both read. The macro's transients
+step at 0.5 ps at most, 25 points per 79 GHz period, with ngspice's charge tolerance at 1e-13 C (signoff/hatrex.toml);
+doc/run_times.md compares their figures with finer steps. The largest
 collector-emitter voltage is taken over every HBT of the macro, from a list that tools/vce_measures.py generates
 from the netlists (benches/include/vce.inc).
 
 | Bench | What runs | Rows |
 |---|---|---|
-| divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current |
+| divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical; at 250 mVpp, 5 mismatch samples at slow_hot | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current, least_input_mismatch |
 | band | Macro at 76 and 82 GHz, 400 mVpp; at typical also at -40 and 125 °C | band_76, band_82, band_76_temperature, band_82_temperature |
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
-| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean |
-| agree | Command (tools/agree.py) at typical: the closed-loop band edges at 400 mVpp at the searched code by bisection on the macro (edges to under 0.6 GHz), against the model's edges from its own characterisation | agree |
+| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus. Where ngspice needs over 1,000 iterations for the operating point (fast_cold), the later decks start from the first one's as .nodeset lines | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean |
+| agree | Command (tools/agree.py) at typical: the model's band edges at 400 mVpp from its own characterisation (K at 400 mVpp only), then the closed-loop band edges on the macro at the searched code, by bisection started within 1.2 GHz of the model's edges (edges to under 0.6 GHz) | agree |
 | logic | Command (benches/logic/run.sh): the self-checking trim search bench around the model (14 cases) and the reset test, in Icarus | logic_bench, logic_reset |
 | flow | Command (tools/flow.py): the kit's stock OpenROAD flow on rtl/trim_search.sv at 100 MHz, then OpenSTA at the slow and fast Liberty corners one at a time with a 5 % derate | flow_setup, flow_hold, flow_route, flow_derate |
 | toggle (div2_fast.toml) | div2_fast alone at 39.5 GHz from emitter followers into its next stage's clock pairs, from uic | toggle |
