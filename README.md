@@ -34,7 +34,7 @@ failing item stands in signoff/pending with its reason.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of commit
-42af390, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
+72f2266, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
 simulates the drawn regen and div2_fast from their extracted netlists (capacitance only, parallel MOS fingers
 merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias from their schematics, each corner at
 the code that the trim search picked there (trim/codes.spice). signoff marks a row "met on the schematic" while any
@@ -44,26 +44,26 @@ bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.t
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divides by 16 at 79 GHz and 400 mVpp, typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 234.38 | mVpp | slow_hot | 54.688 | 234.38 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.6 | mVpp | slow_hot | 617.6 | 681.41 | met on the schematic |
-| Output duty cycle (transistors) | at least 45, at most 55 | 49.998 | % | slow_hot | 49.998 | 50.001 | met on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 242.19 | mVpp | slow_hot | 54.688 | 242.19 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.42 | mVpp | slow_hot | 617.42 | 680.88 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 50.002 | % | slow_hot | 49.998 | 50.002 | met on the schematic |
 | Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3971 | V | fast_cold | 1.2956 | 1.3971 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3135 | 1.4005 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.372 | mA | typical | 62.372 | 62.372 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.2951 | 1.396 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3132 | 1.4005 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
-| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08251 | mVpp | fast_cold | 0.04709 | 0.08251 | met on the schematic |
-| Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7812 | us | slow_cold | 2.4848 | 4.7812 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08277 | mVpp | fast_cold | 0.04725 | 0.08277 | met on the schematic |
+| Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7814 | us | slow_cold | 2.4849 | 4.7814 | met on the schematic |
 | Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 5.891 | GHz | slow_hot | 0.6063 | 5.891 | missed on the schematic |
 | Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.059 | measured on the schematic (stretch) |
-| Model against transistor band edges at 400 mVpp, typical | at most 3 | 0.393 | % | typical | 0.393 | 0.393 | met on the schematic |
-| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.763 | GHz | slow_hot | 97.763 | 120 | met on the schematic (stretch) |
+| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.054 | measured on the schematic (stretch) |
+| Model against transistor band edges at 400 mVpp, typical | at most 3 | 0.252 | % | typical | 0.252 | 0.252 | met on the schematic |
+| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.757 | GHz | slow_hot | 97.757 | 120 | met on the schematic (stretch) |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.5159 | ns | typical | 2.5159 | 2.5159 | met |
@@ -71,18 +71,21 @@ bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.t
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
+| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.09 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 15.999 |  | typical temp=-40 | 15.999 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=125 | 16 | 16 | met on the schematic |
 | Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 107.2 | ns | slow_hot | 80.7 | 107.2 | met on the schematic |
 | The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
-| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1578 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1598 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 
-Per corner, the least input at 79 GHz is 109.4, 164.1, 234.4, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
-output swing 652, 637, 618, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. The TIA row
+Per corner, the least input at 79 GHz is 109.4, 171.9, 242.2, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
+output swing 652, 637, 617, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. At
+250 mVpp at slow_hot none of five mismatch samples divides, because the loop pair takes the gain chain's offsets
+as DC (signoff/pending). The TIA row
 reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -4 dB at typical), so
 it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run there. The no-input
 row runs at code 0, the code of highest peak loop gain at every corner on the extracted regen. The whole `.ci/run`

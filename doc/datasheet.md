@@ -7,7 +7,7 @@ radar band: in production the receiver's own VCO drives the macro at 79 GHz and 
 of the longest run of codes that divide.
 
 Every figure below is from one sign-off run, `signoff run signoff/hatrex.toml` in `.ci/run` on a clean clone of
-commit 42af390 (the run named "the CI run" below), unless it names another run. Each says where it comes from:
+commit 72f2266 (the run named "the CI run" below), unless it names another run. Each says where it comes from:
 "model" is the real-number model (model/hatrex_model.sv) with the parameters that the trim bench made at that
 corner; "transistors" is ngspice on the macro, with the drawn regen and div2_fast from their extracted netlists
 (capacitance only) and inbuf, the spiral's model, div2, outbuf and bias from their schematics. The corners are
@@ -43,26 +43,26 @@ schematic, as inbuf, div2, outbuf and bias are. Rows not met stand in signoff/pe
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Divides by 16 at 79 GHz and 400 mVpp, typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_cold | 16 | 16 | met on the schematic |
-| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 234.38 | mVpp | slow_hot | 54.688 | 234.38 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.6 | mVpp | slow_hot | 617.6 | 681.41 | met on the schematic |
-| Output duty cycle (transistors) | at least 45, at most 55 | 49.998 | % | slow_hot | 49.998 | 50.001 | met on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 242.19 | mVpp | slow_hot | 54.688 | 242.19 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.42 | mVpp | slow_hot | 617.42 | 680.88 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 50.002 | % | slow_hot | 49.998 | 50.002 | met on the schematic |
 | Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3971 | V | fast_cold | 1.2956 | 1.3971 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3135 | 1.4005 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.372 | mA | typical | 62.372 | 62.372 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.2951 | 1.396 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3132 | 1.4005 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
-| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08251 | mVpp | fast_cold | 0.04709 | 0.08251 | met on the schematic |
-| Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7812 | us | slow_cold | 2.4848 | 4.7812 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08277 | mVpp | fast_cold | 0.04725 | 0.08277 | met on the schematic |
+| Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7814 | us | slow_cold | 2.4849 | 4.7814 | met on the schematic |
 | Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 5.891 | GHz | slow_hot | 0.6063 | 5.891 | missed on the schematic |
 | Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.059 | measured on the schematic (stretch) |
-| Model against transistor band edges at 400 mVpp, typical | at most 3 | 0.393 | % | typical | 0.393 | 0.393 | met on the schematic |
-| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.763 | GHz | slow_hot | 97.763 | 120 | met on the schematic (stretch) |
+| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.054 | measured on the schematic (stretch) |
+| Model against transistor band edges at 400 mVpp, typical | at most 3 | 0.252 | % | typical | 0.252 | 0.252 | met on the schematic |
+| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.757 | GHz | slow_hot | 97.757 | 120 | met on the schematic (stretch) |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.5159 | ns | typical | 2.5159 | 2.5159 | met |
@@ -70,11 +70,12 @@ schematic, as inbuf, div2, outbuf and bias are. Rows not met stand in signoff/pe
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
+| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.09 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 15.999 |  | typical temp=-40 | 15.999 | 16 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=125 | 16 | 16 | met on the schematic |
 | Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 107.2 | ns | slow_hot | 80.7 | 107.2 | met on the schematic |
 | The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
-| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1578 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1598 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
@@ -87,12 +88,12 @@ At the searched code of each corner, from the CI run (transistors unless marked)
 | Figure | typical | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|
 | Searched trim code | 8 | 6 | 6 | 8 | trim (model) |
-| Least input at 79 GHz (mVpp) | 109.4 | 164.1 | 234.4 | 54.7 | sensitivity |
-| Least input at 79 GHz, model (mVpp) | 103.0 | 162.0 | 229.7 | 49.0 | trim (model) |
-| Output swing into 100 fF (mVpp) | 652 | 637 | 618 | 681 | divide |
+| Least input at 79 GHz (mVpp) | 109.4 | 171.9 | 242.2 | 54.7 | sensitivity |
+| Least input at 79 GHz, model (mVpp) | 103.0 | 162.2 | 229.7 | 49.0 | trim (model) |
+| Output swing into 100 fF (mVpp) | 652 | 637 | 617 | 681 | divide |
 | Output duty cycle (%) | 50.00 | 50.00 | 50.00 | 50.00 | divide |
 | Supply current (mA) | 62.4 | 53.0 | 65.3 | 66.7 | divide |
-| Largest HBT Vce (V) | 1.308 | 1.380 | 1.296 | 1.397 | divide |
+| Largest HBT Vce (V) | 1.308 | 1.379 | 1.295 | 1.396 | divide |
 | Bias start-up (µs) | 3.75 | 4.78 | 4.42 | 2.48 | startup |
 | Settling after the 7 to 8 code step (ns) | 92.8 | 103.2 | 107.2 | 80.7 | trim |
 | Highest input divided at 400 mVpp over the codes, model (GHz) | 114.6 | 103.7 | 97.8 | 120 or more (the search's range) | trim (model) |
@@ -120,7 +121,7 @@ trim/codes.spice):
 | Corner | Searched code | Codes that divide 79 GHz at 300 mVpp | Band at 400 mVpp | Centre error | Least input at 79 GHz |
 |---|---|---|---|---|---|
 | typical | 8 | 0 to 15 (every code) | 59.6 to 97.2 GHz | 0.61 GHz | 103.0 mVpp |
-| slow_cold | 6 | 2 to 10 | 68.6 to 86.8 GHz | 1.31 GHz | 162.0 mVpp |
+| slow_cold | 6 | 2 to 10 | 68.6 to 86.8 GHz | 1.31 GHz | 162.2 mVpp |
 | slow_hot | 6 | 3 to 10 | 59.9 to 86.3 GHz | 5.89 GHz | 229.7 mVpp |
 | fast_cold | 8 | 0 to 15 (every code) | 53.8 to 106.5 GHz | 1.16 GHz | 49.0 mVpp |
 
@@ -147,8 +148,8 @@ model's band search stops at 120 GHz, so the fast_cold upper edges drawn at 120 
 The model divides while K(A, f) |H(f/2, code)| ≥ 1. H is regen's loop gain with the quad held switched, by .ac at all
 16 codes; K is the quad's conversion gain under the LO, from 0.5 ns open-loop transients at 100 to 400 mVpp and 50
 to 110 GHz. At typical K at 400 mVpp is 0.56 at 50 GHz, 0.55 at 79 GHz and 0.50 at 110 GHz; at slow_hot it is 0.44 at 50 GHz, 0.34 at 79 GHz and 0.24 at 110 GHz. Against the transistors at typical, code 8,
-400 mVpp, the model's band runs from 59.63 to 97.16 GHz and the transistors' from 59.67 to 96.78 GHz (agree bench in
-the CI run), 0.393 % apart at worst.
+400 mVpp, the model's band runs from 59.63 to 97.16 GHz and the transistors' from 59.48 to 97.01 GHz (agree bench in
+the CI run), 0.252 % apart at worst.
 
 ## Output
 

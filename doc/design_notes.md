@@ -376,15 +376,19 @@ narrows the band at 300 mVpp without raising the least input.
 A clean clone of commit a824d4d, run by .ci/run on an 8-core machine about twice as slow as the one that made the
 run times, did not land: the sensitivity bench's slow_cold and fast_cold runs were still in their 6 ns counted runs
 when the bench's 40 minutes ran out, and the whole run took 98.7 minutes. The runs were slow for three reasons.
-At -40 °C the charge-controlled varactors held the transient's step near 0.1 ps, four times finer than the 0.25 ps
-cap that set the step elsewhere, because reltol=1e-4 had cut the charge floor of the truncation-error test tenfold
-below ngspice's defaults. Every macro transient stepped at 0.25 ps, 50 points per 79 GHz period. And at fast_cold
-each operating point took about 5,000 Newton iterations (5 s), once for each of the trim bench's 57 .op and .ac
-runs. The options now hold chgtol=1e-13, which puts back the default floor, the macro transients step at up to
-0.5 ps, and the trim bench finds the operating point once a run and hands it to its later decks as .nodeset lines.
-A 4 ns divide run at slow_cold went from 161 s to 36 s and at typical from 53 s to 32 s (run alone). The tank
-then reads 1.4 % higher than in a 0.125 ps run at slow_cold (184.1 against 181.6 mVpp) and 1.6 % higher at
-typical (349.0 against 343.5 mVpp), well inside the sensitivity bench's 7.8 mVpp step. The agree bench now starts
-its bisection within 1.2 GHz of the model's edges and characterises K at 400 mVpp only, which the model's band at
-400 mVpp reads exactly as it reads the full grid; it took 3.5 minutes at typical against 17.9. doc/run_times.md has
-each bench before and after.
+At -40 °C the charge-controlled varactors held the transient's step near 0.1 ps, because reltol=1e-4 had cut the
+charge floor of the truncation-error test tenfold below ngspice's defaults. Every macro transient stepped at
+0.25 ps, 50 points per 79 GHz period. And at fast_cold each operating point took 5,313 Newton iterations (5 s),
+once for each of the trim bench's 57 .op and .ac runs. The options now hold chgtol=1e-13, which puts back the
+default floor, and the divide, band, sensitivity and stability decks step at up to 0.5 ps. A 4 ns divide run at
+slow_cold went from 161 s to 36 s and at typical from 53 s to 32 s (each run alone). The tank then reads 1.4 %
+higher than in a 0.125 ps run at slow_cold (184.1 against 181.6 mVpp) and 1.6 % higher at typical (349.0 against
+343.5 mVpp), inside the sensitivity bench's 7.8 mVpp step. The same step was first taken in the trim bench's
+conversion runs too, where K at 110 GHz then read 5 % low at slow_hot (0.226 against 0.238 at 0.125 ps, 400 mVpp),
+and in the agree bench, whose upper edge moved by 0.5 GHz. Both keep 0.25 ps steps (K 1 % low there). The trim
+bench finds the operating point once a run and, where that took over 1,000 iterations, starts its later decks from
+it as .nodeset lines: the 32 .ac runs of H at fast_cold took 16 s against 2.9 minutes. Nodesets everywhere made
+slow_hot slower, because ngspice loads each nodeset on every iteration and there they did not cut the 677
+iterations. The agree bench now starts its bisection within 1.2 GHz of the model's edges and characterises K at
+400 mVpp only, which the model's band at 400 mVpp reads exactly as it reads the full grid (59.57 to 97.03 GHz both
+ways in a CI run). doc/run_times.md has each bench before and after.
