@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 LAYOUTS := build/gds/div2_fast.gds build/gds/regen.gds
 EXTRACTED := build/extracted/div2_fast_merged.spice build/extracted/regen_merged.spice
 
-.PHONY: all generated divide test unit signoff pending trim regen-sweep crossed pictures plots clean
+.PHONY: all generated divide test unit signoff pending trim regen-sweep regen-families crossed pictures plots clean
 
 all: benches/include/vce.inc $(LAYOUTS) $(EXTRACTED)
 
@@ -76,6 +76,11 @@ regen-sweep: all
 	signoff sim sweeps/regen.toml edges --corner typical --at temp=-40,125 --samples 0 --out build/sweep/edges_temperature
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --no-cache-dir matplotlib
 	python3 tools/sweep_report.py build/sweep/edges,build/sweep/edges_temperature build/sweep/loop build/sweep/samples doc/regen_sweep.md doc/regen_sweep.png
+
+# regen's loop gain with one device family moved at a time, 27 C and 3.3 V, every corner of sweeps/families.toml
+regen-families: all
+	signoff sim -j 2 sweeps/families.toml loop --samples 0 --out build/families
+	python3 tools/families_report.py sweeps/families.toml build/families doc/regen_families.md "commit $(shell git describe --always --dirty)"
 
 # crossed corners, once outside CI: each block's shortest bench
 crossed: all
