@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 LAYOUTS := build/gds/div2_fast.gds build/gds/regen.gds
 EXTRACTED := build/extracted/div2_fast_merged.spice build/extracted/regen_merged.spice
 
-.PHONY: all generated divide test unit signoff pending trim regen-sweep crossed pictures plots clean
+.PHONY: all generated divide test unit signoff pending trim middle-rule regen-sweep crossed pictures plots clean
 
 all: benches/include/vce.inc $(LAYOUTS) $(EXTRACTED)
 
@@ -67,6 +67,13 @@ trim: all
 	-signoff sim signoff/hatrex.toml trim --corner $(CORNERS) --samples 0 --out build/trim/corners
 	-signoff sim signoff/hatrex.toml trim --corner slow_cold --at temp=27 --samples 0 --out build/trim/shared
 	python3 tools/trim_codes.py build/trim/corners build/trim/shared trim/codes.spice
+
+# middle rule of the search: each candidate rule over tank shifts of up to a bank step, on make trim's parameter
+# files, with the bank's frequency per code from the typical one
+TRIM_RUNS ?= build/trim/corners
+middle-rule:
+	python3 tools/bank_table.py $(TRIM_RUNS)/spec/trim/typical/model.par trim/bank_ghz.txt
+	python3 tools/middle_rule.py $(TRIM_RUNS) trim/bank_ghz.txt doc/middle_rule.md
 
 # regen's tank and band at every corner, the band's drift over temperature, the bank's steps over mismatch
 regen-sweep: all

@@ -1,9 +1,8 @@
 // Trim search for the prescaler's varactor bank. After start it steps the codes 0 to 15, lets each settle for
 // 200 cycles, opens the count window for exactly 1,000 cycles and waits 16 cycles for the bench's count, which
 // passes when it lies within tolerance of expected. Once every code is tried it keeps the longest run of passing
-// codes (the lowest on a tie) and puts out its middle. An even run takes the middle code nearer the end of the
-// range that it touches (the upper one for a run of all 16), else the lower one. With no passing code the result
-// is 8 with found low.
+// codes (the lowest on a tie) and puts out its middle. An even run that touches code 0 alone takes the lower of its
+// two middle codes, and every other even run the upper one. With no passing code the result is 8 with found low.
 module trim_search (
     input  logic        clk,
     input  logic        rst_n,
@@ -47,16 +46,19 @@ module trim_search (
     end
 
     // middle of the best run
+    // The upper middle code of an even run lands nearer 79 GHz over tank shifts of a step either way, because the
+    // bank's steps grow with the code and the run's middle leans low (doc/middle_rule.md).
     logic [4:0] best_end, middle_low;
-    logic       even_length, touches_high;
+    logic       even_length, touches_low, touches_high;
     always_comb begin
         best_end     = best_start + best_length - 5'd1;
         middle_low   = best_start + ((best_length - 5'd1) >> 1);
         even_length  = (best_length & 5'd1) == 5'd0;
+        touches_low  = best_start == 5'd0;
         touches_high = best_end == 5'd15;
         if (best_length == 5'd0)
             result = NOMINAL;
-        else if (even_length && touches_high)
+        else if (even_length && (touches_high || !touches_low))
             result = 4'(middle_low + 5'd1);
         else
             result = 4'(middle_low);

@@ -16,6 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import middle_rule
 import regen_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -274,6 +275,42 @@ def model_band(folder, parameter_file, code, mvpp):
     return figures["lower_ghz"], figures["upper_ghz"]
 
 
+def loop_gain_figures(parameters):
+    """G = K |H| at 79 GHz, 300 mVpp and code 8, K(50 GHz)/K(110 GHz) at 300 mVpp, and the spread of the peak of |H|
+    over the 16 codes as ± % (half the range over the mean), from the model's parameters as middle_rule reads them."""
+    gains = parameters["gain"]
+    missing = [point for point in [(300, 79), (300, 50), (300, 110)] if point not in gains]
+    if missing:
+        raise TrimError("the parameters hold no K at " + ", ".join(f"{mvpp:g} mVpp and {ghz:g} GHz" for mvpp, ghz in missing))
+    if gains[(300, 110)] <= 0:
+        raise TrimError("K at 300 mVpp and 110 GHz is zero")
+    peaks = [max(values) for values in parameters["loop"].values()]
+    mean = sum(peaks) / len(peaks)
+    if mean <= 0:
+        raise TrimError("the loop gain is zero at every code")
+    return {
+        "loop_gain_g": gains[(300, 79)] * middle_rule.interpolate(parameters["grid"], parameters["loop"][8], 79 / 2),
+        "conversion_slope": gains[(300, 50)] / gains[(300, 110)],
+        "peak_h_spread_pct": (max(peaks) - min(peaks)) / 2 / mean * 100,
+    }
+
+
+def model_figures(folder, parameter_file, searched_code):
+    """loop_gain_figures, and shift_error_ghz: the largest distance from 79 GHz of the searched code's band centre at
+    400 mVpp over tank shifts of -1 to +1 bank step (middle_rule)."""
+    try:
+        figures = loop_gain_figures(middle_rule.read_parameters(parameter_file))
+        shifts = middle_rule.shift_study(parameter_file, folder / "shifts", rules=[], workers=1)
+        figures["shift_error_ghz"] = middle_rule.searched_worst(shifts)
+    except middle_rule.RuleError as error:
+        raise TrimError(str(error)) from None
+    # the shift bench replies from the model's condition instead of counting, so it must agree with the search here
+    unshifted = [result["code"] for result in shifts if result["steps"] == 0]
+    if unshifted != [searched_code]:
+        raise TrimError(f"the unshifted search of the shift study picked {unshifted}, the search bench {searched_code}")
+    return figures
+
+
 WANTED = ["code", "found", "search_us", "centre_ghz", "centre_error_ghz", "centre_untrimmed_ghz", "f_max_ghz",
           "run_bounded", "run_lean_ghz", "least_input_mvpp"]
 
@@ -288,6 +325,7 @@ def main():
         if missing:
             raise TrimError(f"the search bench printed no {', '.join(missing)}")
         code_used = int(table_code(CODES_TABLE.read_text(), corner_index) == figures["code"])
+        added = model_figures(folder, parameter_file, figures["code"])
     except (TrimError, regen_sweep.SweepError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"trim: {error}")
     for (ain, ghz), k in sorted(conversion_gains.items()):
@@ -296,6 +334,8 @@ def main():
     for name in WANTED:
         print(f"{name} = {figures[name]:.6g}")
     print(f"code_used = {code_used}")
+    for name, value in added.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
