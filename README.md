@@ -137,7 +137,8 @@ the kit's self-heating, and the latch loads are equal.
 The trim search (rtl/trim_search.sv) runs from the production tester's 100 MHz clock. It steps the codes 0 to 15,
 lets each settle for 200 cycles, opens a 1,000-cycle (10 µs) count window and takes the tester's count of out_p
 edges. A count within the tolerance input of the expected 49,375 (79 GHz) passes. It keeps the longest run of
-passing codes and puts out its middle, and the whole search takes 19,488 cycles (194.88 µs). The tolerance is an
+passing codes and puts out its middle. Of the two middle codes of an even run it takes the upper one, unless the
+run touches code 0 alone (doc/middle_rule.md), and the whole search takes 19,488 cycles (194.88 µs). The tolerance is an
 input, because the VCO runs open loop during the search. The trim bench sets it to 494 counts (1 %), well below the
 20 to 30 % by which the static dividers' own free-running rate exceeds f/16 when regen stalls.
 
@@ -188,7 +189,7 @@ from the netlists (benches/include/vce.inc).
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
-| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus. Where ngspice needs over 1,000 iterations for the operating point (fast_cold), the later decks start from the first one's as .nodeset lines | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean |
+| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus, and the search again on the model with the tank shifted by -1 to +1 bank step in tenths (benches/trim/shift_tb.sv). Where ngspice needs over 1,000 iterations for the operating point (fast_cold), the later decks start from the first one's as .nodeset lines | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean, loop_gain_across_codes, conversion_slope, trim_shift_error |
 | agree | Command (tools/agree.py) at typical: the model's band edges at 400 mVpp from its own characterisation (K at 400 mVpp only), then the closed-loop band edges on the macro at the searched code, by bisection started within 1.2 GHz of the model's edges (edges to under 0.6 GHz) | agree |
 | logic | Command (benches/logic/run.sh): the self-checking trim search bench around the model (14 cases) and the reset test, in Icarus | logic_bench, logic_reset |
 | flow | Command (tools/flow.py): the kit's stock OpenROAD flow on rtl/trim_search.sv at 100 MHz, then OpenSTA at the slow and fast Liberty corners one at a time with a 5 % derate | flow_setup, flow_hold, flow_route, flow_derate |
@@ -210,6 +211,11 @@ In signoff/regen.toml a broken feedback contact in the regen layout is caught by
 `make regen-sweep` measures regen's tank (resonance, loaded Q and loop gain at every code by .ac, every corner, and
 the bank's steps over ten mismatch samples) and its band (edges at 300 and 400 mVpp at codes 0, 8 and 15, least input
 at 79 GHz and at the band centre, every corner and at -40 and 125 °C). Its results are in doc/regen_sweep.md.
+`make regen-families` runs the same loop measurement at 27 °C and 3.3 V with one device family moved at a time
+(HBTs, resistors and capacitors at wcs and bcs, MOS at ss and ff, sweeps/families.toml) and writes
+doc/regen_families.md. `make middle-rule` takes make trim's parameter files, shifts each corner's tank by -1 to +1
+bank step in tenths, runs the search on the model at each shift and applies each candidate middle rule to its pass
+map (doc/middle_rule.md).
 `make crossed` runs each block's shortest bench at crossed corners (doc/crossed_corners.md).
 
 ## Documents
@@ -221,5 +227,7 @@ at 79 GHz and at the band centre, every corner and at -40 and 125 °C). Its resu
 | doc/design_notes.md | Design failures met on the way, with cause and fix |
 | doc/regen_sweep.md | Regen's tank and band against the tank and trim budgets (make regen-sweep) |
 | doc/crossed_corners.md | Each block's shortest bench at the crossed corners (make crossed) |
+| doc/regen_families.md | Regen's loop gain with one device family moved at a time (make regen-families) |
+| doc/middle_rule.md | The search's middle rule against tank shifts at each corner (make middle-rule) |
 | doc/run_times.md | Measured wall time of each bench run |
 | signoff/pending | Every row not met and every part not built, with its reason |

@@ -16,13 +16,13 @@ Each cell gives the worst signed error at a corner, the shift (in steps) at whic
 
 | Corner | lower (GHz) | upper (GHz) | frequency (GHz) |
 |---|---|---|---|
-| typical | -2.34 at -1.0, code 8, run 0 to 15 | -2.34 at -1.0, code 8, run 0 to 15 | -2.34 at -1.0, code 8, run 0 to 15 |
-| slow_cold | -2.87 at -1.0, code 6, run 3 to 10 | -2.27 at -0.6, code 6, run 2 to 10 | -2.26 at +0.4, code 5, run 1 to 9 |
-| slow_hot | -6.77 at -0.6, code 6, run 3 to 10 | -5.78 at -0.9, code 7, run 4 to 10 | -5.78 at -0.9, code 7, run 4 to 10 |
-| fast_cold | +3.08 at +1.0, code 8, run 0 to 15 | +3.08 at +1.0, code 8, run 0 to 15 | +3.08 at +1.0, code 8, run 0 to 15 |
-| all | 6.77 | 5.78 | 5.78 |
+| typical | -2.26 at -1.0, code 8, run 0 to 15 | -2.26 at -1.0, code 8, run 0 to 15 | -2.26 at -1.0, code 8, run 0 to 15 |
+| slow_cold | -2.69 at -0.9, code 6, run 3 to 10 | -2.24 at -0.6, code 6, run 2 to 10 | -2.23 at +0.4, code 5, run 1 to 9 |
+| slow_hot | -6.74 at -0.6, code 6, run 3 to 10 | -5.86 at +1.0, code 5, run 1 to 9 | -5.86 at +1.0, code 5, run 1 to 9 |
+| fast_cold | +3.13 at +1.0, code 8, run 0 to 15 | +3.13 at +1.0, code 8, run 0 to 15 | +3.13 at +1.0, code 8, run 0 to 15 |
+| all | 6.74 | 5.86 | 5.86 |
 
-The least worst error over the corners is that of the upper rule, 5.78 GHz. The frequency rule ties with it to 0.01 GHz, and a tie goes to the rule with the least logic, which the table lists first. rtl/trim_search.sv carries the upper rule, and its search picked that rule's code at every shift.
+The least worst error over the corners is that of the upper rule, 5.86 GHz. The frequency rule ties with it to 0.01 GHz, and a tie goes to the rule with the least logic, which the table lists first. rtl/trim_search.sv carries the upper rule, and its search picked that rule's code at every shift.
 
 ## Runs at each shift
 
@@ -30,24 +30,24 @@ The run of passing codes at each shift, and where the rules part, each rule's co
 
 | Shift (steps) | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| -1.0 | 0 to 15: 8, -2.34 | 3 to 10: lower 6 -2.87, upper 7 -1.35, frequency 7 -1.35 | 4 to 11: lower 7 -5.93, upper 8 -4.43, frequency 8 -4.43 | 0 to 15: 8, -0.70 |
-| -0.9 | 0 to 15: 8, -2.18 | 3 to 10: lower 6 -2.72, upper 7 -1.19, frequency 7 -1.19 | 4 to 10: 7, -5.78 | 0 to 15: 8, -0.52 |
-| -0.8 | 0 to 15: 8, -2.02 | 3 to 10: lower 6 -2.57, upper 7 -1.03, frequency 7 -1.03 | 4 to 10: 7, -5.64 | 0 to 15: 8, -0.35 |
-| -0.7 | 0 to 15: 8, -1.86 | 3 to 10: lower 6 -2.42, upper 7 -0.87, frequency 7 -0.87 | 4 to 10: 7, -5.49 | 0 to 15: 8, -0.17 |
-| -0.6 | 0 to 15: 8, -1.70 | 2 to 10: lower 6 -2.27, upper 6 -2.27, frequency 7 -0.71 | 3 to 10: lower 6 -6.77, upper 7 -5.34, frequency 7 -5.34 | 0 to 15: 8, +0.01 |
-| -0.5 | 0 to 15: 8, -1.53 | 2 to 10: lower 6 -2.12, upper 6 -2.12, frequency 7 -0.55 | 3 to 10: lower 6 -6.63, upper 7 -5.19, frequency 7 -5.19 | 0 to 15: 8, +0.20 |
-| -0.4 | 0 to 15: 8, -1.37 | 2 to 10: lower 6 -1.96, upper 6 -1.96, frequency 7 -0.39 | 3 to 10: lower 6 -6.49, upper 7 -5.04, frequency 7 -5.04 | 0 to 15: 8, +0.38 |
-| -0.3 | 0 to 15: 8, -1.20 | 2 to 10: lower 6 -1.81, upper 6 -1.81, frequency 7 -0.22 | 3 to 10: lower 6 -6.35, upper 7 -4.89, frequency 7 -4.89 | 0 to 15: 8, +0.56 |
-| -0.2 | 0 to 15: 8, -1.03 | 2 to 10: lower 6 -1.66, upper 6 -1.66, frequency 7 -0.06 | 3 to 10: lower 6 -6.20, upper 7 -4.74, frequency 7 -4.74 | 0 to 15: 8, +0.75 |
-| -0.1 | 0 to 15: 8, -0.87 | 2 to 10: lower 6 -1.50, upper 6 -1.50, frequency 7 +0.11 | 3 to 10: lower 6 -6.06, upper 7 -4.58, frequency 7 -4.58 | 0 to 15: 8, +0.93 |
-| +0.0 | 0 to 15: 8, -0.70 | 2 to 10: lower 6 -1.34, upper 6 -1.34, frequency 7 +0.28 | 3 to 10: lower 6 -5.92, upper 7 -4.43, frequency 7 -4.43 | 0 to 15: 8, +1.12 |
-| +0.1 | 0 to 15: 8, -0.53 | 2 to 10: lower 6 -1.19, upper 6 -1.19, frequency 7 +0.45 | 3 to 10: lower 6 -5.77, upper 7 -4.27, frequency 7 -4.27 | 0 to 15: 8, +1.31 |
-| +0.2 | 0 to 15: 8, -0.35 | 2 to 10: lower 6 -1.03, upper 6 -1.03, frequency 7 +0.61 | 2 to 10: lower 6 -5.62, upper 6 -5.62, frequency 7 -4.12 | 0 to 15: 8, +1.50 |
-| +0.3 | 0 to 15: 8, -0.18 | 2 to 9: lower 5 -2.41, upper 6 -0.87, frequency 6 -0.87 | 2 to 10: lower 6 -5.48, upper 6 -5.48, frequency 7 -3.96 | 0 to 15: 8, +1.69 |
-| +0.4 | 0 to 15: 8, -0.01 | 1 to 9: 5, -2.26 | 2 to 10: lower 6 -5.33, upper 6 -5.33, frequency 7 -3.80 | 0 to 15: 8, +1.89 |
-| +0.5 | 0 to 14: 7, -1.41 | 1 to 9: 5, -2.11 | 2 to 9: lower 5 -6.60, upper 6 -5.18, frequency 6 -5.18 | 0 to 15: 8, +2.08 |
-| +0.6 | 0 to 14: 7, -1.24 | 1 to 9: 5, -1.96 | 2 to 9: lower 5 -6.46, upper 6 -5.03, frequency 6 -5.03 | 0 to 15: 8, +2.28 |
-| +0.7 | 0 to 14: 7, -1.08 | 1 to 9: 5, -1.80 | 2 to 9: lower 5 -6.32, upper 6 -4.88, frequency 6 -4.88 | 0 to 15: 8, +2.48 |
-| +0.8 | 0 to 14: 7, -0.91 | 1 to 9: 5, -1.65 | 2 to 9: lower 5 -6.18, upper 6 -4.72, frequency 6 -4.72 | 0 to 15: 8, +2.68 |
-| +0.9 | 0 to 14: 7, -0.74 | 1 to 9: 5, -1.49 | 2 to 9: lower 5 -6.03, upper 6 -4.57, frequency 6 -4.57 | 0 to 15: 8, +2.88 |
-| +1.0 | 0 to 14: 7, -0.57 | 1 to 9: 5, -1.33 | 2 to 9: lower 5 -5.89, upper 6 -4.42, frequency 6 -4.42 | 0 to 15: 8, +3.08 |
+| -1.0 | 0 to 15: 8, -2.26 | 3 to 11: lower 7 -1.31, upper 7 -1.31, frequency 8 +0.32 | 4 to 11: lower 7 -5.91, upper 8 -4.41, frequency 8 -4.41 | 0 to 15: 8, -0.67 |
+| -0.9 | 0 to 15: 8, -2.10 | 3 to 10: lower 6 -2.69, upper 7 -1.16, frequency 7 -1.16 | 4 to 11: lower 7 -5.76, upper 8 -4.25, frequency 8 -4.25 | 0 to 15: 8, -0.49 |
+| -0.8 | 0 to 15: 8, -1.94 | 3 to 10: lower 6 -2.54, upper 7 -1.00, frequency 7 -1.00 | 3 to 11: lower 7 -5.62, upper 7 -5.62, frequency 8 -4.09 | 0 to 15: 8, -0.32 |
+| -0.7 | 0 to 15: 8, -1.78 | 3 to 10: lower 6 -2.39, upper 7 -0.84, frequency 7 -0.84 | 3 to 11: lower 7 -5.47, upper 7 -5.47, frequency 8 -3.94 | 0 to 15: 8, -0.14 |
+| -0.6 | 0 to 15: 8, -1.61 | 2 to 10: lower 6 -2.24, upper 6 -2.24, frequency 7 -0.67 | 3 to 10: lower 6 -6.74, upper 7 -5.32, frequency 7 -5.32 | 0 to 15: 8, +0.05 |
+| -0.5 | 0 to 15: 8, -1.45 | 2 to 10: lower 6 -2.08, upper 6 -2.08, frequency 7 -0.51 | 3 to 10: lower 6 -6.61, upper 7 -5.17, frequency 7 -5.17 | 0 to 15: 8, +0.23 |
+| -0.4 | 0 to 15: 8, -1.28 | 2 to 10: lower 6 -1.93, upper 6 -1.93, frequency 7 -0.35 | 3 to 10: lower 6 -6.46, upper 7 -5.02, frequency 7 -5.02 | 0 to 15: 8, +0.41 |
+| -0.3 | 0 to 15: 8, -1.12 | 2 to 10: lower 6 -1.78, upper 6 -1.78, frequency 7 -0.18 | 3 to 10: lower 6 -6.32, upper 7 -4.87, frequency 7 -4.87 | 0 to 15: 8, +0.60 |
+| -0.2 | 0 to 15: 8, -0.95 | 2 to 10: lower 6 -1.62, upper 6 -1.62, frequency 7 -0.02 | 3 to 10: lower 6 -6.18, upper 7 -4.71, frequency 7 -4.71 | 0 to 15: 8, +0.78 |
+| -0.1 | 0 to 15: 8, -0.78 | 2 to 10: lower 6 -1.47, upper 6 -1.47, frequency 7 +0.15 | 3 to 10: lower 6 -6.03, upper 7 -4.56, frequency 7 -4.56 | 0 to 15: 8, +0.97 |
+| +0.0 | 0 to 15: 8, -0.61 | 2 to 10: lower 6 -1.31, upper 6 -1.31, frequency 7 +0.32 | 3 to 10: lower 6 -5.89, upper 7 -4.41, frequency 7 -4.41 | 0 to 15: 8, +1.16 |
+| +0.1 | 0 to 15: 8, -0.43 | 2 to 10: lower 6 -1.15, upper 6 -1.15, frequency 7 +0.48 | 2 to 10: lower 6 -5.74, upper 6 -5.74, frequency 7 -4.25 | 0 to 15: 8, +1.35 |
+| +0.2 | 0 to 15: 8, -0.26 | 2 to 10: lower 6 -0.99, upper 6 -0.99, frequency 7 +0.65 | 2 to 10: lower 6 -5.60, upper 6 -5.60, frequency 7 -4.09 | 0 to 15: 8, +1.54 |
+| +0.3 | 0 to 15: 8, -0.09 | 2 to 9: lower 5 -2.38, upper 6 -0.83, frequency 6 -0.83 | 2 to 10: lower 6 -5.45, upper 6 -5.45, frequency 7 -3.94 | 0 to 15: 8, +1.74 |
+| +0.4 | 0 to 15: 8, +0.09 | 1 to 9: 5, -2.23 | 2 to 10: lower 6 -5.30, upper 6 -5.30, frequency 7 -3.78 | 0 to 15: 8, +1.93 |
+| +0.5 | 0 to 14: 7, -1.32 | 1 to 9: 5, -2.07 | 2 to 10: lower 6 -5.15, upper 6 -5.15, frequency 7 -3.62 | 0 to 15: 8, +2.13 |
+| +0.6 | 0 to 14: 7, -1.16 | 1 to 9: 5, -1.92 | 2 to 10: lower 6 -5.00, upper 6 -5.00, frequency 7 -3.46 | 0 to 15: 8, +2.33 |
+| +0.7 | 0 to 14: 7, -0.99 | 1 to 9: 5, -1.77 | 2 to 10: lower 6 -4.85, upper 6 -4.85, frequency 7 -3.30 | 0 to 15: 8, +2.53 |
+| +0.8 | 0 to 14: 7, -0.82 | 1 to 9: 5, -1.61 | 2 to 9: lower 5 -6.15, upper 6 -4.70, frequency 6 -4.70 | 0 to 15: 8, +2.73 |
+| +0.9 | 0 to 14: 7, -0.65 | 1 to 9: 5, -1.46 | 2 to 9: lower 5 -6.00, upper 6 -4.55, frequency 6 -4.55 | 0 to 15: 8, +2.93 |
+| +1.0 | 0 to 14: 7, -0.48 | 1 to 9: 5, -1.30 | 1 to 9: 5, -5.86 | 0 to 15: 8, +3.13 |
