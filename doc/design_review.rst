@@ -184,16 +184,19 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - Critical
      - The middle rule (lower or upper code on a tie, or the code nearest the run's middle in frequency) is chosen
        by the worst centre error in the model over tank shifts of up to ±1 step at each corner.
-     - Not covered yet. The search takes the lower middle code of an even run that touches neither end; the make
-       target over shifted parameter files is not built (signoff/pending, middle_rule).
+     - make middle-rule (doc/middle_rule.md): over tank shifts of up to ±1 step the worst centre error over the
+       four corners is 6.74 GHz with the lower middle code, 5.86 GHz with the upper one and 5.86 GHz with the code
+       nearest the run's middle in frequency. The search takes the upper middle code of an even run unless the run
+       touches code 0 alone, and the logic bench's cases follow it. Project row trim_shift_error holds each
+       corner's worst error at 1.5 GHz and is missed at every corner (signoff/pending).
    * - D14
      - Moving the T² rise out of the RF pair puts the TIA's followers at 1.50 V Vce before any swing and
        saturates the centre-tap follower.
      - Critical
      - The RF pair keeps ngain, and the LO path itself is to hold its amplitude to 110 GHz at slow_hot.
-     - Rows vce and vce_high_supply at every corner (the RF pair is still on ngain), and the trim bench's K at
-       each amplitude and frequency at every corner. The LO path still loses 2:1 from 50 to 110 GHz at slow_hot
-       (signoff/pending, gain_chain_bandwidth).
+     - Rows vce and vce_high_supply at every corner (the RF pair is still on ngain), and project row
+       conversion_slope from the trim bench's K at every corner. The LO path still loses 1.96:1 from 50 to 110 GHz
+       at slow_hot (signoff/pending).
    * - D15
      - The G budget had an empty window: a 1.6:1 spread lets the top corner's run go unbounded, and the loop pair's
        offset asks G of about 2.1 at slow_hot.
@@ -201,15 +204,15 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - Division at 250 mVpp at slow_hot over five mismatch samples is a project row, the loop pair's offset is cured
        before G is narrowed, and the window 1.3 to 1.6 at Q ≥ 5 is named at each corner.
      - Project row least_input_mismatch (bench divide, slow_hot, 250 mVpp, samples 1 to 5), missed in every
-       sample (signoff/pending), and trim_run_bounded. The trim bench does not print G yet
-       (signoff/pending, gain_chain_bandwidth).
+       sample, and trim_run_bounded (signoff/pending). The trim bench prints G at every corner (loop_gain_g): 2.39,
+       1.32, 1.23 and 3.99 at typical, slow_cold, slow_hot and fast_cold (make trim).
    * - D16
      - Raising K at 110 GHz raises it at 79 GHz too, so a steeper K cure widens the band; the 8 mA followers made
        codes 0 to 12 pass and the pick 6.35 GHz low.
      - Serious
      - K's slope, H and Q move together, with G at slow_hot between 1.25 and the bounded-run limit for its Q.
-     - In part: the trim bench's K figures at slow_hot and rows sensitivity and trim_centre. G at slow_hot is not
-       printed yet (signoff/pending, gain_chain_bandwidth).
+     - The trim bench's K, conversion_slope and loop_gain_g at slow_hot, and rows sensitivity and trim_centre.
+       G at slow_hot is 1.23, below the 1.25 that the least input needs, and no cure is in yet (signoff/pending).
    * - D17
      - The spec runs took 205 CPU-minutes and the fault check repeated the trim bench, so CI could not reach 30
        minutes, and on a slower machine the sensitivity bench ran past its limit.

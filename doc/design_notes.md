@@ -392,3 +392,22 @@ slow_hot slower, because ngspice loads each nodeset on every iteration and there
 iterations. The agree bench now starts its bisection within 1.2 GHz of the model's edges and characterises K at
 400 mVpp only, which the model's band at 400 mVpp reads exactly as it reads the full grid (59.57 to 97.03 GHz both
 ways in a CI run). doc/run_times.md has each bench before and after.
+
+## Lower middle code of an even run left the slow corners low
+The search took the lower middle code of an even run that touched neither end of the code range. The bank's
+frequency steps grow with the code, so a run's middle already sits low, and the lower tie code added half a step.
+At slow_hot the run of codes 3 to 10 gave code 6, 5.89 GHz below 79 GHz. Over tank shifts of up to one bank step
+either way the worst errors were 2.69 GHz at slow_cold and 6.74 GHz at slow_hot (make middle-rule on make trim's
+parameter files, model). The search now takes the upper middle code of an even run unless the run touches code 0
+alone. The worst errors over the shifts fall to 2.24 and 5.86 GHz, and slow_hot picks code 7, 4.41 GHz low (make
+trim). The code nearest the run's middle in frequency tied at 5.86 GHz and would need a 16-entry table in the
+logic, so it was not taken. What remains comes from K's slope and the loop gain's fall across the codes at
+slow_hot, and from the unbounded runs at typical and fast_cold.
+
+## Loop gain follows the HBTs' speed
+With one device family moved at a time at 27 °C (make regen-families, extracted regen), the peak loop gain at code
+8 is 3.37 with only the HBTs at wcs and 8.30 with only the HBTs at bcs, against 5.31 at tt (-36.5 and +56.4 %,
+against the plan's ±15 %). The resistor, capacitor and MOS corners each move it by 5.9 % or less and the resonance
+by 1.1 % or less. The gain chain works near its own bandwidth at 35 to 49 GHz, so the loop gain follows the HBTs'
+transit time rather than I·R/Vt, which the bias already holds over temperature. The fix is bandwidth margin in the
+gain chain and the LO path, which is not in yet (signoff/pending, gain_chain_bandwidth).
