@@ -411,3 +411,18 @@ against the plan's ±15 %). The resistor, capacitor and MOS corners each move it
 by 1.1 % or less. The gain chain works near its own bandwidth at 35 to 49 GHz, so the loop gain follows the HBTs'
 transit time rather than I·R/Vt, which the bias already holds over temperature. The fix is bandwidth margin in the
 gain chain and the LO path, which is not in yet (signoff/pending, gain_chain_bandwidth).
+
+## DC-blocked loop pair widened every band
+The loop pair was DC-blocked in a trial: 0.22 pF MIMs from the loop followers into its bases, which sat at the
+centre tap's level through 2 kohm rppd, with the level shift removed. Its input offset fell from 50 to 107 mV to
+under 3 mV at slow_hot, but extracted sample 1 at 250 mVpp still counted a ratio of 4.0: regen divided (266 mVpp
+tank) while its output carried a 58 mV offset, 45 mV of it from the output pair's mismatch times its DC gain of 6.7,
+and the first div2 stalled. With the output pair's tail also split around 330 ohm and 0.22 pF (DC gain about 0.56),
+all five samples divided at slow_hot and 250 mVpp on the extracted core, and the least input at slow_hot fell to
+187.5 mVpp. But the loop gain rose 26 to 43 % (G at 79 GHz, 300 mVpp, code 8 of 3.25, 1.73, 1.56 and 5.69 at
+typical, slow_cold, slow_hot and fast_cold), the run of passing codes lost its bounds at every corner, and the trim
+search's centre error became 3.43, 2.78, 10.84 and 0.02 GHz against 0.61, 1.31, 4.41 and 1.16 GHz (trim bench on
+the trial netlist, model). An 8 µm coupling MIM, which kept the loop gain within 8 to 15 % of the old one, failed
+two of the five samples (tanks of 1.1 and 3.5 mVpp with the loop pair balanced), because the rest of the mismatch
+spreads the loop gain by about ±20 %. The trial was not taken. The offset cure has to come together with the loop
+gain held over process and mismatch (gain_chain_bandwidth), or it moves the trim further off.
