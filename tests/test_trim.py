@@ -123,3 +123,22 @@ def test_operating_point_without_an_iteration_count_fails(tmp_path, monkeypatch)
     monkeypatch.setattr(trim, "simulate", lambda folder, name, text: "vcc = 3.3\n")
     with pytest.raises(trim.TrimError):
         trim.operating_point(tmp_path, "* netlist")
+
+
+def test_scrambled_bank_leaves_out_only_the_shift_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim.middle_rule, "read_parameters", lambda path: {})
+    monkeypatch.setattr(trim, "loop_gain_figures", lambda parameters: {"loop_gain_g": 2.4})
+
+    def scrambled(*args, **kwargs):
+        raise trim.middle_rule.BankOrder("the bank's frequency does not rise with the code: 69.70, 81.35, 72.13")
+
+    monkeypatch.setattr(trim.middle_rule, "shift_study", scrambled)
+    assert trim.model_figures(tmp_path, tmp_path / "model.par", 8) == {"loop_gain_g": 2.4}
+    assert "no shift study" in capsys.readouterr().out
+
+    def broken(*args, **kwargs):
+        raise trim.middle_rule.RuleError("the shift bench printed no pass map")
+
+    monkeypatch.setattr(trim.middle_rule, "shift_study", broken)
+    with pytest.raises(trim.TrimError):
+        trim.model_figures(tmp_path, tmp_path / "model.par", 8)

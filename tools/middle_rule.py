@@ -35,6 +35,10 @@ class RuleError(Exception):
     pass
 
 
+class BankOrder(RuleError):
+    """The bank's frequency does not rise with the code."""
+
+
 # parameter file
 
 def read_parameters(path):
@@ -119,7 +123,7 @@ def bank_ghz(parameters):
     """Input frequency (GHz) of the tank's resonance at each code, twice the peak of |H| at f/2."""
     frequencies = [2 * peak_ghz(parameters["grid"], parameters["loop"][code]) for code in range(CODES)]
     if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
-        raise RuleError("the bank's frequency does not rise with the code: "
+        raise BankOrder("the bank's frequency does not rise with the code: "
                         + ", ".join(f"{ghz:.2f}" for ghz in frequencies))
     return frequencies
 

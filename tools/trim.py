@@ -298,13 +298,21 @@ def loop_gain_figures(parameters):
 
 def model_figures(folder, parameter_file, searched_code):
     """loop_gain_figures, and shift_error_ghz: the largest distance from 79 GHz of the searched code's band centre at
-    400 mVpp over tank shifts of -1 to +1 bank step (middle_rule)."""
+    400 mVpp over tank shifts of -1 to +1 bank step (middle_rule). A bank whose frequency does not rise with the
+    code (a well line on the wrong bit) has no bank step, so shift_error_ghz is left out and its row reads no value,
+    while the search's own figures stand."""
     try:
         figures = loop_gain_figures(middle_rule.read_parameters(parameter_file))
-        shifts = middle_rule.shift_study(parameter_file, folder / "shifts", rules=[], workers=1)
-        figures["shift_error_ghz"] = middle_rule.searched_worst(shifts)
     except middle_rule.RuleError as error:
         raise TrimError(str(error)) from None
+    try:
+        shifts = middle_rule.shift_study(parameter_file, folder / "shifts", rules=[], workers=1)
+    except middle_rule.BankOrder as error:
+        print(f"trim: no shift study: {error}")
+        return figures
+    except middle_rule.RuleError as error:
+        raise TrimError(str(error)) from None
+    figures["shift_error_ghz"] = middle_rule.searched_worst(shifts)
     # the shift bench replies from the model's condition instead of counting, so it must agree with the search here
     unshifted = [result["code"] for result in shifts if result["steps"] == 0]
     if unshifted != [searched_code]:

@@ -34,7 +34,7 @@ failing item stands in signoff/pending with its reason.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of commit
-72f2266, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
+4df674a, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
 simulates the drawn regen and div2_fast from their extracted netlists (capacitance only, parallel MOS fingers
 merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias from their schematics, each corner at
 the code that the trim search picked there (trim/codes.spice). signoff marks a row "met on the schematic" while any
@@ -48,17 +48,17 @@ bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.t
 | Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 242.19 | mVpp | slow_hot | 54.688 | 242.19 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.42 | mVpp | slow_hot | 617.42 | 680.88 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.32 | mVpp | slow_hot | 617.32 | 680.88 | met on the schematic |
 | Output duty cycle (transistors) | at least 45, at most 55 | 50.002 | % | slow_hot | 49.998 | 50.002 | met on the schematic |
 | Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.2951 | 1.396 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.294 | 1.396 | met on the schematic |
 | Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3132 | 1.4005 | met on the schematic |
 | Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
 | Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08277 | mVpp | fast_cold | 0.04725 | 0.08277 | met on the schematic |
 | Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7814 | us | slow_cold | 2.4849 | 4.7814 | met on the schematic |
-| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 5.891 | GHz | slow_hot | 0.6063 | 5.891 | missed on the schematic |
+| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 4.4059 | GHz | slow_hot | 0.6063 | 4.4059 | missed on the schematic |
 | Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
 | Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.054 | measured on the schematic (stretch) |
@@ -66,21 +66,24 @@ bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.t
 | Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.757 | GHz | slow_hot | 97.757 | 120 | met on the schematic (stretch) |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.5159 | ns | typical | 2.5159 | 2.5159 | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1064 | ns | typical | 0.1064 | 0.1064 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.7834 | ns | typical | 2.7834 | 2.7834 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1048 | ns | typical | 0.1048 | 0.1048 | met |
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.09 | missed on the schematic |
+| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.089 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=125 | 16 | 16 | met on the schematic |
 | Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 107.2 | ns | slow_hot | 80.7 | 107.2 | met on the schematic |
 | The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
-| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1598 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -4.4059 | GHz | slow_hot | -4.4059 | 1.1598 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
+| Spread of regen's peak loop gain with the quad held switched across the 16 codes, half the range over the mean (transistors, trim bench) | at most 5 | 24.08 | % | slow_cold | 13.39 | 24.08 | missed on the schematic |
+| Quad's conversion gain at 300 mVpp, 50 GHz over 110 GHz (transistors, trim bench) | at most 1.3 | 1.96 |  | slow_hot | 0.9611 | 1.96 | missed on the schematic |
+| Largest distance from 79 GHz of the searched code's band centre at 400 mVpp over tank shifts of -1 to +1 bank step (model) | at most 1.5 | 5.862 | GHz | slow_hot | 2.237 | 5.862 | missed on the schematic |
 
 Per corner, the least input at 79 GHz is 109.4, 171.9, 242.2, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
 output swing 652, 637, 617, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. At

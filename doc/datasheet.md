@@ -7,7 +7,7 @@ radar band: in production the receiver's own VCO drives the macro at 79 GHz and 
 of the longest run of codes that divide.
 
 Every figure below is from one sign-off run, `signoff run signoff/hatrex.toml` in `.ci/run` on a clean clone of
-commit 72f2266 (the run named "the CI run" below), unless it names another run. Each says where it comes from:
+commit 4df674a (the run named "the CI run" below), unless it names another run. Each says where it comes from:
 "model" is the real-number model (model/hatrex_model.sv) with the parameters that the trim bench made at that
 corner; "transistors" is ngspice on the macro, with the drawn regen and div2_fast from their extracted netlists
 (capacitance only) and inbuf, the spiral's model, div2, outbuf and bias from their schematics. The corners are
@@ -47,17 +47,17 @@ schematic, as inbuf, div2, outbuf and bias are. Rows not met stand in signoff/pe
 | Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 242.19 | mVpp | slow_hot | 54.688 | 242.19 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.42 | mVpp | slow_hot | 617.42 | 680.88 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.32 | mVpp | slow_hot | 617.32 | 680.88 | met on the schematic |
 | Output duty cycle (transistors) | at least 45, at most 55 | 50.002 | % | slow_hot | 49.998 | 50.002 | met on the schematic |
 | Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.2951 | 1.396 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.294 | 1.396 | met on the schematic |
 | Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3132 | 1.4005 | met on the schematic |
 | Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
 | Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
 | Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08277 | mVpp | fast_cold | 0.04725 | 0.08277 | met on the schematic |
 | Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7814 | us | slow_cold | 2.4849 | 4.7814 | met on the schematic |
-| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 5.891 | GHz | slow_hot | 0.6063 | 5.891 | missed on the schematic |
+| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 4.4059 | GHz | slow_hot | 0.6063 | 4.4059 | missed on the schematic |
 | Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
 | Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.054 | measured on the schematic (stretch) |
@@ -65,21 +65,24 @@ schematic, as inbuf, div2, outbuf and bias are. Rows not met stand in signoff/pe
 | Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.757 | GHz | slow_hot | 97.757 | 120 | met on the schematic (stretch) |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.5159 | ns | typical | 2.5159 | 2.5159 | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1064 | ns | typical | 0.1064 | 0.1064 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.7834 | ns | typical | 2.7834 | 2.7834 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1048 | ns | typical | 0.1048 | 0.1048 | met |
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
 | Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.09 | missed on the schematic |
+| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.089 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=125 | 16 | 16 | met on the schematic |
 | Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 107.2 | ns | slow_hot | 80.7 | 107.2 | met on the schematic |
 | The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
-| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -5.891 | GHz | slow_hot | -5.891 | 1.1598 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -4.4059 | GHz | slow_hot | -4.4059 | 1.1598 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
+| Spread of regen's peak loop gain with the quad held switched across the 16 codes, half the range over the mean (transistors, trim bench) | at most 5 | 24.08 | % | slow_cold | 13.39 | 24.08 | missed on the schematic |
+| Quad's conversion gain at 300 mVpp, 50 GHz over 110 GHz (transistors, trim bench) | at most 1.3 | 1.96 |  | slow_hot | 0.9611 | 1.96 | missed on the schematic |
+| Largest distance from 79 GHz of the searched code's band centre at 400 mVpp over tank shifts of -1 to +1 bank step (model) | at most 1.5 | 5.862 | GHz | slow_hot | 2.237 | 5.862 | missed on the schematic |
 
 ## Characteristics at each corner
 
@@ -87,16 +90,20 @@ At the searched code of each corner, from the CI run (transistors unless marked)
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|
-| Searched trim code | 8 | 6 | 6 | 8 | trim (model) |
+| Searched trim code | 8 | 6 | 7 | 8 | trim (model) |
 | Least input at 79 GHz (mVpp) | 109.4 | 171.9 | 242.2 | 54.7 | sensitivity |
-| Least input at 79 GHz, model (mVpp) | 103.0 | 162.2 | 229.7 | 49.0 | trim (model) |
+| Least input at 79 GHz, model (mVpp) | 103.0 | 162.2 | 231.6 | 49.0 | trim (model) |
 | Output swing into 100 fF (mVpp) | 652 | 637 | 617 | 681 | divide |
 | Output duty cycle (%) | 50.00 | 50.00 | 50.00 | 50.00 | divide |
 | Supply current (mA) | 62.4 | 53.0 | 65.3 | 66.7 | divide |
-| Largest HBT Vce (V) | 1.308 | 1.379 | 1.295 | 1.396 | divide |
+| Largest HBT Vce (V) | 1.308 | 1.379 | 1.294 | 1.396 | divide |
 | Bias start-up (µs) | 3.75 | 4.78 | 4.42 | 2.48 | startup |
 | Settling after the 7 to 8 code step (ns) | 92.8 | 103.2 | 107.2 | 80.7 | trim |
 | Highest input divided at 400 mVpp over the codes, model (GHz) | 114.6 | 103.7 | 97.8 | 120 or more (the search's range) | trim (model) |
+| Loop gain G (K times H) at 79 GHz, 300 mVpp, code 8 | 2.39 | 1.32 | 1.23 | 3.99 | trim |
+| Conversion gain K at 300 mVpp, 50 GHz over 110 GHz | 1.22 | 1.18 | 1.96 | 0.96 | trim |
+| Spread of the peak loop gain over the 16 codes (±%) | 17.8 | 24.1 | 20.5 | 13.4 | trim |
+| Worst centre error over tank shifts of ±1 bank step, model (GHz) | 2.26 | 2.24 | 5.86 | 3.13 | trim (model) |
 
 ## Input and supply
 
@@ -122,17 +129,19 @@ trim/codes.spice):
 |---|---|---|---|---|---|
 | typical | 8 | 0 to 15 (every code) | 59.6 to 97.2 GHz | 0.61 GHz | 103.0 mVpp |
 | slow_cold | 6 | 2 to 10 | 68.6 to 86.8 GHz | 1.31 GHz | 162.2 mVpp |
-| slow_hot | 6 | 3 to 10 | 59.9 to 86.3 GHz | 5.89 GHz | 229.7 mVpp |
+| slow_hot | 7 | 3 to 10 | 61.6 to 87.6 GHz | 4.41 GHz | 231.6 mVpp |
 | fast_cold | 8 | 0 to 15 (every code) | 53.8 to 106.5 GHz | 1.16 GHz | 49.0 mVpp |
 
-The search takes 194.88 µs at every corner. slow_cold and slow_hot also run at one shared code, 5, searched on
+The search takes 194.88 µs at every corner. Of the two middle codes of an even run it takes the upper one unless
+the run touches code 0 alone, the rule with the least worst centre error over tank shifts of up to a bank step
+(doc/middle_rule.md). slow_cold and slow_hot also run at one shared code, 6, searched on
 slow silicon at 27 °C (make trim), as a die is trimmed once at the tester's temperature; both corners divide by 16
 at 76 and 82 GHz at that code (transistors).
 
 The trim does not meet the specification's 1.5 GHz at slow_hot. There the codes that divide 79 GHz at 300 mVpp run
-from 3 to 10, and the middle code 6 has its band at 400 mVpp from 59.9 to 86.3 GHz (model): the bands at 300 mVpp are 11 to
-18 GHz wide, the resonance steps grow with the code, and the quad's conversion gain falls by 1.9 times from 50 to
-110 GHz at 125 °C (doc/design_notes.md). The band at the searched code still holds 76 to 82 GHz at 400 mVpp at
+from 3 to 10, and the upper middle code 7 has its band at 400 mVpp from 61.6 to 87.6 GHz (model): the bands at
+300 mVpp are 11 to 18 GHz wide, the resonance steps grow with the code, the loop gain falls by ±20.5 % across the
+codes and the quad's conversion gain falls by 1.96 times from 50 to 110 GHz at 125 °C (doc/design_notes.md). The band at the searched code still holds 76 to 82 GHz at 400 mVpp at
 every corner (transistors, rows band_76 and band_82). At typical and fast_cold every code divides 79 GHz at
 300 mVpp, so the search returns code 8 and the error is code 8's own offset.
 
