@@ -62,7 +62,7 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Serious
      - Short judged runs, bisection in one deck, characterisation by .ac and open-loop runs.
      - Measured run times in doc/run_times.md and the CI wall time in the README: 59.4 minutes on a clean clone of
-       commit 42af390 against the 30 aimed at, with the spec check 31 minutes and the fault check 26.
+       commit 42af390 against the 30 aimed at, then 21.0 minutes on commit cfa4c8d (D17).
    * - D8
      - Vbe at -40 °C is 0.99 V, which put the quad near 1.4 V.
      - Minor
@@ -220,4 +220,6 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - CPU-minutes cut by measured levers (the transient's step and charge tolerance, the operating point found
        once in the trim bench, the agree bench started from the model's edges), the sensitivity bench's 6 ns
        counted run kept, and every bench's minutes sized for a machine twice as slow.
-     - doc/run_times.md from the clean-clone CI run, and the whole run's time in the README.
+     - doc/run_times.md from the clean-clone CI run of commit cfa4c8d: 21.0 minutes in all, 82 CPU-minutes of
+       specification runs against 205, and every run under a third of its bench's minutes (the longest the agree
+       bench's 6.7 of 30). The README gives the whole run's time.

@@ -92,9 +92,10 @@ as DC (signoff/pending). The TIA row
 reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -4 dB at typical), so
 it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run there. The no-input
 row runs at code 0, the code of highest peak loop gain at every corner on the extracted regen. The whole `.ci/run`
-took 59.4 minutes on the 8-core machine, against the 30 minutes that the specification aims at: the spec check took
-31 minutes, with the agree bench's 17.9-minute run last, and the fault check 26 minutes, most of it the trim bench
-at four corners under the bit-order fault (doc/run_times.md has each bench's runs).
+took 21.0 minutes on the 8-core machine on a clean clone of commit cfa4c8d, which gave the same table: the spec
+check 11.2 minutes and the fault check 9.0, against 59.4 minutes for commit 42af390 and the 30 that the
+specification aims at. Every bench run took under a third of its bench's minutes, the longest the agree bench's
+6.7 minutes, so CI still lands on a machine twice as slow (doc/run_times.md has each bench's runs and the levers).
 
 ## Ports
 
