@@ -426,3 +426,11 @@ the trial netlist, model). An 8 µm coupling MIM, which kept the loop gain withi
 two of the five samples (tanks of 1.1 and 3.5 mVpp with the loop pair balanced), because the rest of the mismatch
 spreads the loop gain by about ±20 %. The trial was not taken. The offset cure has to come together with the loop
 gain held over process and mismatch (gain_chain_bandwidth), or it moves the trim further off.
+
+## Shift study stopped the trim bench under the bit-order fault
+With the shift study in the trim bench, the planted bit-order fault (tune0 and tune3 swapped) made the bench exit
+at every corner: the scrambled bank's frequency does not rise with the code (69.70, 81.35, 72.13, 85.34 GHz for
+codes 0 to 3 at typical), so a shift of one bank step has no meaning, and the study's error voided the run, so
+the fault gave no trim_centre figure at all (fault check of the clean-clone CI run of commit 4df674a). The bench
+now leaves out only shift_error_ghz in that case, says so in its log, and prints the search's figures. The fault
+then moved the searched centre to 9.78, 5.72, 0.84 and 8.78 GHz (fault check of the CI run of commit cfa4c8d).
