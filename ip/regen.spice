@@ -41,19 +41,24 @@ xrfp tp op vss rppd w=2u l=4.4u                          $ 600 ohm transimpedanc
 xrfn tn on vss rppd w=2u l=4.4u
 
 * loop followers and level shift
-xqf1 vcc tp fb_p vss npn13G2 Nx=2
-xqf2 vcc tn fb_n vss npn13G2 Nx=2
-xrsp fb_p fs_p vss rppd w=4u l=2.4u                      $ 170 ohm, 0.34 V at 2 mA keeps the loop pair's Vbc reverse
-xrsn fb_n fs_n vss rppd w=4u l=2.4u
-xcsp fb_p fs_p cap_cmim w=8u l=8u                        $ 0.1 pF bypasses the level shift at f/2
-xcsn fb_n fs_n cap_cmim w=8u l=8u
-xmf1 fs_p nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=12u as=12u pd=56u ps=56u       $ 4 units, 2 mA
-xmf2 fs_n nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8 ad=12u as=12u pd=56u ps=56u
+* The sinks here leave ad/as to the model, because written areas in u are square metres and their junctions would load fs.
+xqf1 vcc tp fb_p vss npn13G2 Nx=4                     $ 3 mA, Nx=4 halves the intrinsic emitter resistance that moves with the HBT corner
+xqf2 vcc tn fb_n vss npn13G2 Nx=4
+xrsp fb_p fs_p vss rppd w=4u l=1.63u                   $ 113 ohm, 0.34 V at 3 mA keeps the loop pair's Vbc under 0.25 V
+xrsn fb_n fs_n vss rppd w=4u l=1.63u
+xcsp fb_p fs_p cap_cmim w=11.3u l=11.3u                $ 0.2 pF bypasses the level shift at f/2
+xcsn fb_n fs_n cap_cmim w=11.3u l=11.3u
+xmf1 fs_p nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12    $ 6 units, 3 mA
+xmf2 fs_n nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12
 
 * loop pair, drives the tuned port as a current so that the bank does not set the feedback factor
-xqg1 tank_n fs_p gt vss npn13G2 Nx=4                     $ 1.1 mA an emitter at 125 C
-xqg2 tank_p fs_n gt vss npn13G2 Nx=4
-xmg gt ngain vss vss sg13_hv_nmos w=80u l=0.5u ng=16 ad=24u as=24u pd=112u ps=112u     $ 8 units, 4 mA at 27 C; sets the loop gain
+* Split tail with the emitters joined through xre, so the loop gain follows xre and not the HBTs, and an input offset
+* only moves current between the sides. The sinks take nbias because a degenerated pair needs no PTAT current.
+xqg1 tank_n fs_p ge1 vss npn13G2 Nx=4                  $ Nx=6 cut the HBT spread little and loaded the tank
+xqg2 tank_p fs_n ge2 vss npn13G2 Nx=4
+xre ge1 ge2 vss rppd w=4u l=1.45u                      $ 100 ohm, about 5x the pair's own 2/gm at 4 mA
+xmg1 ge1 nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16     $ 8 units, 4 mA a side
+xmg2 ge2 nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16
 
 * varactor bank, binary-weighted, unit m=11
 * Inversion-mode pairs with source and drain on the tune line, so tune near vss gives the most capacitance.
