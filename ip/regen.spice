@@ -1,13 +1,14 @@
 * Regenerative (Miller) divide-by-2: Gilbert cell, shunt-feedback TIA, emitter followers, varactor-tuned RF port
+* Sinks leave drain and source areas to the model: the extracted netlist carries the drawn ones.
 .subckt regen vcc vss lo_p lo_n out_p out_n tank_p tank_n tank_ct tune0 tune1 tune2 tune3 ngain nbias
 
 * bias reference: quad bases at vcc - 0.55 V, RF port one Vbe lower
 xrref vcc qref vss rppd w=2u l=8.3u                      $ 1.1 kohm x 0.5 mA = 0.55 V
-xmr qref nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=3u as=3u pd=14u ps=14u    $ one unit, 0.5 mA
+xmr qref nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2    $ one unit, 0.5 mA
 xcref vcc qref cap_cmim w=20u l=20u                      $ 0.6 pF, holds qref to vcc at f/2 and f
 xrd vcc cd vss rppd w=8u l=1.36u                         $ 50 ohm, 0.15 to 0.47 V off xqd's Vce
 xqd cd qref tank_ct vss npn13G2 Nx=8                     $ follower, feeds the loop pair through the spiral; large so its base current does not pull qref
-xmd tank_ct nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=3u as=3u pd=14u ps=14u    $ one unit, 0.5 mA
+xmd tank_ct nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2    $ one unit, 0.5 mA
 xcct tank_ct vss cap_cmim w=25u l=25u                    $ 0.9 pF, decouples the centre tap
 
 * LO coupling into the quad
@@ -17,31 +18,34 @@ xrbp qref qbp vss rppd w=0.5u l=3.8u                     $ 2 kohm, well above th
 xrbn qref qbn vss rppd w=0.5u l=3.8u
 
 * switching quad
-xq3 op qbp ea vss npn13G2 Nx=4                           $ 0.3 mA an emitter at full switch, low density for a fast switch
-xq4 on qbn ea vss npn13G2 Nx=4
-xq5 on qbp eb vss npn13G2 Nx=4
-xq6 op qbn eb vss npn13G2 Nx=4
+xq3 op qbp ea vss npn13G2 Nx=2                           $ 2 mA through one side when switched, near peak fT
+xq4 on qbn ea vss npn13G2 Nx=2
+xq5 on qbp eb vss npn13G2 Nx=2
+xq6 op qbn eb vss npn13G2 Nx=2
 
 * RF pair, bases on the tuned port
-xq1 ea tank_p tail vss npn13G2 Nx=4                      $ 0.3 mA an emitter at 27 C
-xq2 eb tank_n tail vss npn13G2 Nx=4
-xmt tail ngain vss vss sg13_hv_nmos w=50u l=0.5u ng=10 ad=15u as=15u pd=70u ps=70u       $ 5 units, 2.5 mA at 27 C; more current slows the quad
+* Split tail with the emitters joined through xrdeg, so that its transconductance follows xrdeg and not the HBTs'
+* own emitter resistance, which the HBT corners move by a quarter.
+xq1 ea tank_p e1 vss npn13G2 Nx=4                        $ Nx=4 halves the intrinsic emitter resistance of Nx=2
+xq2 eb tank_n e2 vss npn13G2 Nx=4
+xrdeg e1 e2 vss rppd w=4u l=0.65u                        $ 60 ohm, twice the pair's own 1/gm plus emitter resistance
+xmt1 e1 nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8     $ 4 units, 2 mA a side; flat, so the loads' drop holds hot
+xmt2 e2 nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8
 
 * Gilbert loads
-xrlp vcc op vss rppd w=4u l=1.82u                        $ 130 ohm, 0.16 V at 27 C; keeps the quad under 1.5 V cold and its Vbc reverse hot
-xrln vcc on vss rppd w=4u l=1.82u
+xrlp vcc op vss rppd w=4u l=3.58u                        $ 250 ohm, 0.5 V at 2 mA keeps the quad's Vbc under 0.3 V
+xrln vcc on vss rppd w=4u l=3.58u
 
 * TIA with shunt feedback
-xqt1 tp op te vss npn13G2 Nx=2
-xqt2 tn on te vss npn13G2 Nx=2
-xmte te ngain vss vss sg13_hv_nmos w=50u l=0.5u ng=10 ad=15u as=15u pd=70u ps=70u       $ 5 units, 2.5 mA at 27 C
-xrcp vcc tp vss rppd w=4u l=2.2u                         $ 150 ohm, about the level of op
-xrcn vcc tn vss rppd w=4u l=2.2u
-xrfp tp op vss rppd w=2u l=4.4u                          $ 600 ohm transimpedance, sets the loop gain with the tail
-xrfn tn on vss rppd w=2u l=4.4u
+xqt1 tp op te vss npn13G2 Nx=4
+xqt2 tn on te vss npn13G2 Nx=4
+xmte te ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20   $ 10 units, 5 mA at 27 C
+xrcp vcc tp vss rppd w=4u l=1.73u                        $ 130 ohm, 0.33 V at 27 C and 0.7 V hot keep the followers under 1.5 V
+xrcn vcc tn vss rppd w=4u l=1.73u
+xrfp tp op vss rppd w=2u l=3.19u                         $ 450 ohm transimpedance
+xrfn tn on vss rppd w=2u l=3.19u
 
 * loop followers and level shift
-* The sinks here leave ad/as to the model, because written areas in u are square metres and their junctions would load fs.
 xqf1 vcc tp fb_p vss npn13G2 Nx=4                     $ 3 mA, Nx=4 halves the intrinsic emitter resistance that moves with the HBT corner
 xqf2 vcc tn fb_n vss npn13G2 Nx=4
 xrsp fb_p fs_p vss rppd w=4u l=1.63u                   $ 113 ohm, 0.34 V at 3 mA keeps the loop pair's Vbc under 0.25 V
@@ -52,13 +56,14 @@ xmf1 fs_p nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12    $ 6 units, 3 mA
 xmf2 fs_n nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12
 
 * loop pair, drives the tuned port as a current so that the bank does not set the feedback factor
-* Split tail with the emitters joined through xre, so the loop gain follows xre and not the HBTs, and an input offset
-* only moves current between the sides. The sinks take nbias because a degenerated pair needs no PTAT current.
+* Split tail with the emitters joined through xre, so the loop gain follows xre more than the HBTs, and an input
+* offset only moves current between the sides. The sinks take ngain, whose rise with temperature makes up part of
+* the tank's loss and the quad's softer switching at 125 C.
 xqg1 tank_n fs_p ge1 vss npn13G2 Nx=4                  $ Nx=6 cut the HBT spread little and loaded the tank
 xqg2 tank_p fs_n ge2 vss npn13G2 Nx=4
-xre ge1 ge2 vss rppd w=4u l=1.45u                      $ 100 ohm, about 5x the pair's own 2/gm at 4 mA
-xmg1 ge1 nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16     $ 8 units, 4 mA a side
-xmg2 ge2 nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16
+xre ge1 ge2 vss rppd w=4u l=0.65u                      $ 60 ohm, about 4x the pair's own 2/gm at 5 mA
+xmg1 ge1 ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20    $ 10 units, 5 mA a side at 27 C
+xmg2 ge2 ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20
 
 * varactor bank, binary-weighted, unit m=11
 * Inversion-mode pairs with source and drain on the tune line, so tune near vss gives the most capacitance.
@@ -76,7 +81,7 @@ xvar3bn tune3 tank_n tune3 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=44 ad=0.34p as=0
 
 * output amplifier, AC-coupled so that the loop's offset does not reach the divider's clock
 xrob vcc obias vss rppd w=1u l=2.2u                      $ 600 ohm x 0.5 mA = 0.3 V below vcc
-xmob obias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2 ad=3u as=3u pd=14u ps=14u    $ one unit
+xmob obias nbias vss vss sg13_hv_nmos w=10u l=0.5u ng=2    $ one unit
 xcob vcc obias cap_cmim w=15u l=15u
 xcap fb_p ap cap_cmim w=10u l=10u                        $ 150 fF from the loop follower, corner near 0.5 GHz with 2 kohm
 xcan fb_n an cap_cmim w=10u l=10u
@@ -84,14 +89,14 @@ xrap obias ap vss rppd w=0.5u l=3.8u                     $ 2 kohm
 xran obias an vss rppd w=0.5u l=3.8u
 xqa1 ao_n ap at vss npn13G2 Nx=2
 xqa2 ao_p an at vss npn13G2 Nx=2
-xmat at nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16 ad=24u as=24u pd=112u ps=112u     $ 8 units, 4 mA
+xmat at nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16     $ 8 units, 4 mA
 xrap2 vcc ao_p vss rppd w=4u l=1.45u                     $ 100 ohm, 0.8 Vpp differential when switched
 xran2 vcc ao_n vss rppd w=4u l=1.45u
 
 * output followers
 xqe1 vcc ao_p out_p vss npn13G2 Nx=2
 xqe2 vcc ao_n out_n vss npn13G2 Nx=2
-xme1 out_p nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12 ad=18u as=18u pd=84u ps=84u     $ 6 units, 3 mA
-xme2 out_n nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12 ad=18u as=18u pd=84u ps=84u
+xme1 out_p nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12     $ 6 units, 3 mA
+xme2 out_n nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12
 
 .ends regen
