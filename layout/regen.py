@@ -17,17 +17,19 @@ SIZES = {
     "xrd": {"w": 8.0, "l": 1.36}, "xqd": {"nx": 8}, "xmd": {"w": 10, "ng": 2}, "xcct": {"w": 25, "l": 25},
     "xclp": {"w": 18, "l": 18}, "xcln": {"w": 18, "l": 18},
     "xrbp": {"w": 0.5, "l": 3.8}, "xrbn": {"w": 0.5, "l": 3.8},
-    "xq3": {"nx": 4}, "xq4": {"nx": 4}, "xq5": {"nx": 4}, "xq6": {"nx": 4},
-    "xq1": {"nx": 4}, "xq2": {"nx": 4}, "xmt": {"w": 50, "ng": 10},
-    "xrlp": {"w": 4.0, "l": 1.82}, "xrln": {"w": 4.0, "l": 1.82},
-    "xqt1": {"nx": 2}, "xqt2": {"nx": 2}, "xmte": {"w": 50, "ng": 10},
-    "xrcp": {"w": 4.0, "l": 2.2}, "xrcn": {"w": 4.0, "l": 2.2},
-    "xrfp": {"w": 2.0, "l": 4.4}, "xrfn": {"w": 2.0, "l": 4.4},
-    "xqf1": {"nx": 2}, "xqf2": {"nx": 2},
-    "xrsp": {"w": 4.0, "l": 2.4}, "xrsn": {"w": 4.0, "l": 2.4},
-    "xcsp": {"w": 8, "l": 8}, "xcsn": {"w": 8, "l": 8},
-    "xmf1": {"w": 40, "ng": 8}, "xmf2": {"w": 40, "ng": 8},
-    "xqg1": {"nx": 4}, "xqg2": {"nx": 4}, "xmg": {"w": 80, "ng": 16},
+    "xq3": {"nx": 2}, "xq4": {"nx": 2}, "xq5": {"nx": 2}, "xq6": {"nx": 2},
+    "xq1": {"nx": 4}, "xq2": {"nx": 4}, "xrdeg": {"w": 4.0, "l": 0.65},
+    "xmt1": {"w": 40, "ng": 8}, "xmt2": {"w": 40, "ng": 8},
+    "xrlp": {"w": 4.0, "l": 3.58}, "xrln": {"w": 4.0, "l": 3.58},
+    "xqt1": {"nx": 4}, "xqt2": {"nx": 4}, "xmte": {"w": 100, "ng": 20},
+    "xrcp": {"w": 4.0, "l": 1.73}, "xrcn": {"w": 4.0, "l": 1.73},
+    "xrfp": {"w": 2.0, "l": 3.19}, "xrfn": {"w": 2.0, "l": 3.19},
+    "xqf1": {"nx": 4}, "xqf2": {"nx": 4},
+    "xrsp": {"w": 4.0, "l": 1.63}, "xrsn": {"w": 4.0, "l": 1.63},
+    "xcsp": {"w": 11.3, "l": 11.3}, "xcsn": {"w": 11.3, "l": 11.3},
+    "xmf1": {"w": 60, "ng": 12}, "xmf2": {"w": 60, "ng": 12},
+    "xqg1": {"nx": 4}, "xqg2": {"nx": 4}, "xre": {"w": 4.0, "l": 0.65},
+    "xmg1": {"w": 100, "ng": 20}, "xmg2": {"w": 100, "ng": 20},
     "xvar0p": {"w": 1.0, "l": 0.45, "m": 11}, "xvar0n": {"w": 1.0, "l": 0.45, "m": 11},
     "xvar1p": {"w": 1.0, "l": 0.45, "m": 22}, "xvar1n": {"w": 1.0, "l": 0.45, "m": 22},
     "xvar2p": {"w": 1.0, "l": 0.45, "m": 44}, "xvar2n": {"w": 1.0, "l": 0.45, "m": 44},
@@ -42,13 +44,15 @@ SIZES = {
 }
 
 # channels from the bottom up: Metal3 tracks, bottom track first
+# A pair in parentheses shares one track, its first net left of x = 0 and its second right of it, so that both
+# halves see the same neighbours.
 CHANNELS = {
     "rails": ["ngain", "nbias", "vss"],
-    "lower": ["obias", "qref", "tank_ct", "at", "out_n", "out_p", "gt", "tail", "te",
-              "fs_n", "fs_p", "vss", "tune3", "tune2", "tune1", "tune0", "tank_n", "tank_p"],
-    "middle": ["fb_n", "fb_p", "tank_n", "tank_p", "eb", "ea", "an", "ap", "ao_n", "ao_p", "qref", "tn", "tp",
-               "qbn", "qbp", "on", "op"],
-    "upper": ["vss", "vcc", "cd", "obias", "qref", "ao_n", "ao_p", "tn", "tp", "on", "op"],
+    "lower": ["obias", "qref", "tank_ct", "at", "out_n", "out_p", "te", ("e1", "e2"), ("ge1", "ge2"),
+              ("fs_p", "fs_n"), "vss", "tune3", "tune2", "tune1", "tune0", "tank_n", "tank_p"],
+    "middle": ["tank_n", "tank_p", ("ea", "eb"), ("ap", "an"), "qref", "qbn", "qbp", ("ao_p", "ao_n"),
+               ("tp", "tn"), ("op", "on")],
+    "upper": ["vss", ("fb_p", "fb_n"), "vcc", "cd", "ao_n", "ao_p", "qref", ("tp", "tn"), "obias", "on", "op"],
     "top": ["lo_n", "lo_p", "vss", "vcc"],
 }
 PITCH = {"rails": 1.3, "top": 1.3}
@@ -123,12 +127,14 @@ RESISTOR_Y = UPPER_Y + 0.9 * (len(CHANNELS["upper"]) - 1) + 1.2
 TOP_Y = RESISTOR_Y + max(SIZES[name]["l"] for name in ("xrref", "xrob", "xrlp", "xrcp", "xrap2", "xrd")) + 1.6
 CAP_Y = TOP_Y + 1.3 * (len(CHANNELS["top"]) - 1) + 6.5
 BASES = {"rails": RAILS_Y, "lower": LOWER_Y, "middle": MIDDLE_Y, "upper": UPPER_Y, "top": TOP_Y}
-drops = {(channel, net): [] for channel, nets in CHANNELS.items() for net in nets}
-via_drops = {(channel, net, metal): [] for channel, nets in CHANNELS.items() for net in nets for metal in ("m2", "m4")}
+SLOTS = {(channel, net): index for channel, entries in CHANNELS.items() for index, entry in enumerate(entries)
+         for net in (entry if isinstance(entry, tuple) else (entry,))}
+drops = {key: [] for key in SLOTS}
+via_drops = {(channel, net, metal): [] for channel, net in SLOTS for metal in ("m2", "m4")}
 
 
 def track(channel, net):
-    return BASES[channel] + PITCH.get(channel, 0.9) * CHANNELS[channel].index(net)
+    return BASES[channel] + PITCH.get(channel, 0.9) * SLOTS[(channel, net)]
 
 
 def drop(channel, net, x, y, metal="m2", width=0.3):
@@ -139,7 +145,7 @@ def drop(channel, net, x, y, metal="m2", width=0.3):
     # A via closer than a via pitch to one of the same net and metal would break V2.a or V3.a: join that one.
     near = [other for other in via_drops[(channel, net, metal)] if abs(other - x) < 0.6]
     if near:
-        box(metal, x, y_track - 0.15, near[0], y_track + 0.15, net)
+        box(metal, x, y_track - 0.2, near[0], y_track + 0.2, net)
         return
     via_drops[(channel, net, metal)].append(x)
     (via2 if metal == "m2" else via3)(x, y_track, net)
@@ -154,7 +160,7 @@ def link(net, x, channels):
 
 
 # HBTs, npn13G2 unmirrored: collector up, base down, emitter on Metal4 to either channel
-def hbt(name, x, y0, collector, base, emitter, up, down, emitter_to):
+def hbt(name, x, y0, collector, base, emitter, up, down, emitter_to, collector_metal="m2"):
     nx = SIZES[name]["nx"]
     half = 0.925 * (nx - 1)
     place("npn13G2", {"Nx": nx}, x - half, y0)
@@ -162,7 +168,10 @@ def hbt(name, x, y0, collector, base, emitter, up, down, emitter_to):
     box("m2", x - half - 0.925, y0 - 0.785, x + half + 0.925, y0 + 0.77, emitter)
     cx, bx = x - half - 0.45, x + 0.575
     via1(cx, y0 + 1.24, collector)
-    drop(up, collector, cx, y0 + 1.24)
+    if collector_metal == "m4":
+        via2(cx, y0 + 1.24, collector)
+        via3(cx, y0 + 1.24, collector)
+    drop(up, collector, cx, y0 + 1.24, collector_metal)
     via1(bx, y0 - 1.14, base)
     drop(down, base, bx, y0 - 1.14)
     via2(x, y0, emitter)
@@ -172,6 +181,12 @@ def hbt(name, x, y0, collector, base, emitter, up, down, emitter_to):
 
 def hbt_width(name):
     return 1.85 * (SIZES[name]["nx"] - 1) + 6.7
+
+
+def emitter_edge(name, x):
+    """Inner end of the emitter bar of an HBT centred at x, on the side facing x = 0."""
+    reach = 0.925 * SIZES[name]["nx"]
+    return x - reach if x > 0 else x + reach
 
 
 # rppd with b=0, upright; its lower end drops to the channel below, its upper end to the channel above
@@ -188,8 +203,25 @@ def resistor(name, x_left, y_bottom, upper_net, lower_net, up, down, lower_metal
     drop(up, upper_net, x, y_bottom + l + 0.28)
 
 
+# rppd on its side, centred on x = 0 between the emitters of a pair, each end joined on Metal2 to one emitter bar
+def bridge(name, y0, left_net, right_net, left_reach, right_reach):
+    w, l = SIZES[name]["w"], SIZES[name]["l"]
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 90, False, l / 2, y0 - w / 2)))
+    spread = max(w / 2 - 0.5, 0.0)
+    for x, reach, net in ((-l / 2 - 0.28, left_reach, left_net), (l / 2 + 0.28, right_reach, right_net)):
+        for dy in sorted({-spread, 0.0, spread}):
+            via1(x, y0 + dy, net)
+        box("m2", x - 0.15, y0 - spread - 0.115, x + 0.15, y0 + spread + 0.115, net)
+        box("m2", x, y0 - 0.15, reach, y0 + 0.15, net)
+
+
+def bridge_width(name):
+    return SIZES[name]["l"] + 0.86 + 1.5
+
+
 # sinks, nmosHV with l=0.5u, mirrored downwards: drains up to the lower channel, sources and gates to the rails
-def sink(name, centre, drain, gate):
+def sink(name, centre, drain, gate, toward):
     fingers = SIZES[name]["ng"]
     finger = SIZES[name]["w"] / fingers
     width = 0.88 * fingers + 0.3
@@ -214,7 +246,8 @@ def sink(name, centre, drain, gate):
     box("poly", x0 + 0.34, y(finger + 0.6), x0 + 0.84 + 0.88 * (fingers - 1), y(finger + 1.0))
     box("m1", x0 + 0.34, y(finger + 0.65), x0 + 0.84 + 0.88 * (fingers - 1), y(finger + 0.95))
 
-    drop("lower", drain, strips[1] if fingers < 4 else centre, y(0.65))
+    # The drain comes up from the finger nearest the device it feeds, to keep its track short.
+    drop("lower", drain, min(strips[1:-1:2], key=lambda x: abs(x - toward)), y(0.65))
     source_x = strips[0] if fingers < 4 else centre - 1.76
     gate_x = x0 + 1.5 if fingers < 4 else centre + 1.76
     drop("rails", "vss", source_x, y(finger - 0.65), width=0.6)
@@ -258,30 +291,33 @@ def capacitor(name, x_left, top_net, bottom_net, top_to, bottom_to, top_dx, bott
     drop(top_to, top_net, top_x, CAP_Y - 4.0, "m4")
 
 
-# row 1: output followers, output amplifier, loop followers, TIA and the quad, mirrored about x = 0
+# row 1: output followers, output amplifier, loop followers, level shift, TIA and the quad, mirrored about x = 0
 GAP = 0.45
 x = 0.0
 right_row1 = []
-for name in ("xq5", "xq6", "xqt2", "xrfn", "xqf2", "xrbn", "xran", "xqa2", "xqe2"):
+for name in ("xq5", "xq6", "xqt2", "xrfn", "xrsn", "xqf2", "xrbn", "xran", "xqa2", "xqe2"):
     size = SIZES[name]["w"] + 1.5 if name.startswith("xr") else hbt_width(name)
     right_row1.append((name, x + GAP + size / 2))
     x += GAP + size
 ROW1_EDGE = x + GAP
 
-PARTNER = {"xq5": "xq4", "xq6": "xq3", "xqt2": "xqt1", "xrfn": "xrfp", "xqf2": "xqf1", "xrbn": "xrbp", "xran": "xrap",
-           "xqa2": "xqa1", "xqe2": "xqe1"}
+PARTNER = {"xq5": "xq4", "xq6": "xq3", "xqt2": "xqt1", "xrfn": "xrfp", "xqf2": "xqf1", "xrsn": "xrsp", "xrbn": "xrbp",
+           "xran": "xrap", "xqa2": "xqa1", "xqe2": "xqe1"}
 HBT_NETS = {
     "xq3": ("op", "qbp", "ea"), "xq4": ("on", "qbn", "ea"), "xq5": ("on", "qbp", "eb"), "xq6": ("op", "qbn", "eb"),
     "xqt1": ("tp", "op", "te"), "xqt2": ("tn", "on", "te"),
     "xqf1": ("vcc", "tp", "fb_p"), "xqf2": ("vcc", "tn", "fb_n"),
     "xqa1": ("ao_n", "ap", "at"), "xqa2": ("ao_p", "an", "at"), "xqe1": ("vcc", "ao_p", "out_p"),
-    "xqe2": ("vcc", "ao_n", "out_n"), "xq1": ("ea", "tank_p", "tail"), "xq2": ("eb", "tank_n", "tail"),
-    "xqg1": ("tank_n", "fs_p", "gt"), "xqg2": ("tank_p", "fs_n", "gt"), "xqd": ("cd", "qref", "tank_ct"),
+    "xqe2": ("vcc", "ao_n", "out_n"), "xq1": ("ea", "tank_p", "e1"), "xq2": ("eb", "tank_n", "e2"),
+    "xqg1": ("tank_n", "fs_p", "ge1"), "xqg2": ("tank_p", "fs_n", "ge2"), "xqd": ("cd", "qref", "tank_ct"),
 }
-# emitters that feed a sink go straight down to the lower channel
-EMITTER_TO = {"te": "lower", "at": "lower", "out_p": "lower", "out_n": "lower", "tank_ct": "lower"}
-ROW1_RESISTORS = {"xrfp": ("tp", "op"), "xrfn": ("tn", "on"), "xrbp": ("qref", "qbp"), "xrbn": ("qref", "qbn"),
-                  "xrap": ("obias", "ap"), "xran": ("obias", "an")}
+# emitters that feed a sink go straight down to the lower channel, the loop followers' up to the level shift
+EMITTER_TO = {"te": "lower", "at": "lower", "out_p": "lower", "out_n": "lower", "tank_ct": "lower",
+              "fb_p": "upper", "fb_n": "upper"}
+ROW1_RESISTORS = {"xrfp": ("tp", "op"), "xrfn": ("tn", "on"), "xrsp": ("fb_p", "fs_p"), "xrsn": ("fb_n", "fs_n"),
+                  "xrbp": ("qref", "qbp"), "xrbn": ("qref", "qbn"), "xrap": ("obias", "ap"), "xran": ("obias", "an")}
+# the level shift's lower end goes straight down on Metal4 to the loop pair's bases and sinks
+ROW1_DOWN = {"xrsp": ("lower", "m4"), "xrsn": ("lower", "m4")}
 
 centres = {}
 for name, centre in right_row1:
@@ -290,7 +326,8 @@ for name, centre in right_row1:
 for name, centre in centres.items():
     if name in ROW1_RESISTORS:
         w, l = SIZES[name]["w"], SIZES[name]["l"]
-        resistor(name, centre - w / 2, ROW1_Y - l / 2, *ROW1_RESISTORS[name], "upper", "middle")
+        down, metal = ROW1_DOWN.get(name, ("middle", "m2"))
+        resistor(name, centre - w / 2, ROW1_Y - l / 2, *ROW1_RESISTORS[name], "upper", down, metal)
     else:
         collector, base, emitter = HBT_NETS[name]
         hbt(name, centre, ROW1_Y, collector, base, emitter, "upper", "middle", EMITTER_TO.get(emitter, "middle"))
@@ -301,20 +338,20 @@ hbt("xqd", QD_X, ROW1_Y, *HBT_NETS["xqd"], "upper", "middle", "lower")
 for x in (-ROW1_EDGE - 1.0, QD_X + hbt_width("xqd") / 2 + 1.0):
     tie(x, ROW1_Y, "upper")
 
-# row 2: RF pair in the centre, loop pair and level shift beside it, the varactor bank outside
-ROW2_RESISTORS = {"xrsp": ("fb_p", "fs_p"), "xrsn": ("fb_n", "fs_n")}
-x = 0.0
-for name, partner in (("xq2", "xq1"), ("xqg2", "xqg1"), ("xrsn", "xrsp")):
-    size = SIZES[name]["w"] + 1.5 if name in ROW2_RESISTORS else hbt_width(name)
-    centre = x + GAP + size / 2
-    x += GAP + size
-    for each, sign in ((name, 1), (partner, -1)):
-        if each in ROW2_RESISTORS:
-            w, l = SIZES[each]["w"], SIZES[each]["l"]
-            resistor(each, sign * centre - w / 2, ROW2_Y - l / 2, *ROW2_RESISTORS[each], "middle", "lower")
-        else:
-            hbt(each, sign * centre, ROW2_Y, *HBT_NETS[each], "middle", "lower", "lower")
-ROW2_EDGE = x + GAP
+# row 2: the loop pair low in the row and the RF pair above it, each with its degeneration resistor between the
+# emitters, the varactor bank outside
+# The RF pair sits wider than the loop pair, so that its base and emitter drops pass the loop pair on the outside.
+# The loop pair's collectors come down on Metal4 over their own HBTs to the tank tracks of the lower channel.
+LOOP_Y, RF_Y = ROW2_Y - 4.0, ROW2_Y + 4.0
+LOOP_X = bridge_width("xre") / 2 + GAP + hbt_width("xqg2") / 2
+RF_X = max(bridge_width("xrdeg") / 2 + GAP + hbt_width("xq2") / 2, LOOP_X + 4.7)
+for name, sign in (("xqg1", -1), ("xqg2", 1)):
+    hbt(name, sign * LOOP_X, LOOP_Y, *HBT_NETS[name], "lower", "lower", "lower", collector_metal="m4")
+bridge("xre", LOOP_Y, "ge1", "ge2", emitter_edge("xqg1", -LOOP_X), emitter_edge("xqg2", LOOP_X))
+for name, sign in (("xq1", -1), ("xq2", 1)):
+    hbt(name, sign * RF_X, RF_Y, *HBT_NETS[name], "middle", "lower", "lower")
+bridge("xrdeg", RF_Y, "e1", "e2", emitter_edge("xq1", -RF_X), emitter_edge("xq2", RF_X))
+ROW2_EDGE = RF_X + hbt_width("xq2") / 2 + GAP
 for x in (-ROW2_EDGE - 0.5, ROW2_EDGE + 0.5):
     tie(x, ROW2_Y, "lower")
 
@@ -322,7 +359,7 @@ for x in (-ROW2_EDGE - 0.5, ROW2_EDGE + 0.5):
 
 # resistor row: loads and the bias dividers, lower ends into the upper channel
 # Their drops are on Metal4, so that they pass over the collector drops of row 1 in the same channel.
-RESISTOR_ROW = [("xrln", "vcc", "on"), ("xrcn", "vcc", "tn"), ("xran2", "vcc", "ao_n"), ("xrob", "vcc", "obias")]
+RESISTOR_ROW = [("xrln", "vcc", "on"), ("xrob", "vcc", "obias"), ("xran2", "vcc", "ao_n"), ("xrcn", "vcc", "tn")]
 x = 2.2
 for name, upper_net, lower_net in RESISTOR_ROW:
     w = SIZES[name]["w"]
@@ -333,36 +370,44 @@ for name, upper_net, lower_net in RESISTOR_ROW:
     x += max(w, SIZES[other]["w"]) + 1.5
 resistor("xrd", x + 3.0, RESISTOR_Y, "vcc", "cd", "top", "upper", "m4")
 
-# sink row, mirrored about the RF tail
-x = -sink_half("xmt")
-sink("xmt", 0.0, "tail", "ngain")
-for name, drain, gate in (("xmte", "te", "ngain"), ("xmf1", "fs_p", "nbias"), ("xme1", "out_p", "nbias"),
-                          ("xmat", "at", "nbias")):
-    x -= sink_half(name)
-    sink(name, x, drain, gate)
-    x -= sink_half(name)
-SINK_LEFT = x
-x = sink_half("xmt")
-for name, drain, gate in (("xmg", "gt", "ngain"), ("xmf2", "fs_n", "nbias"), ("xme2", "out_n", "nbias"),
-                          ("xmr", "qref", "nbias"), ("xmd", "tank_ct", "nbias"), ("xmob", "obias", "nbias")):
-    x += sink_half(name)
-    sink(name, x, drain, gate)
-    x += sink_half(name)
-SINK_RIGHT = x
+# sink row from the centre out, left and right, the split tails under their pairs
+# Each step starts both sides at the same distance from x = 0, so the pairs stay mirror images.
+SINKS = [(("xmt1", "e1", "nbias"), ("xmt2", "e2", "nbias")),
+         (("xmg1", "ge1", "ngain"), ("xmg2", "ge2", "ngain")),
+         (("xmf1", "fs_p", "nbias"), ("xmf2", "fs_n", "nbias")),
+         (("xmat", "at", "nbias"), ("xmte", "te", "ngain")),
+         (("xme1", "out_p", "nbias"), ("xme2", "out_n", "nbias")),
+         (("xmr", "qref", "nbias"), ("xmd", "tank_ct", "nbias")),
+         ((None, None, None), ("xmob", "obias", "nbias"))]
+SINK_TOWARD = {"e1": -RF_X, "e2": RF_X, "ge1": -LOOP_X, "ge2": LOOP_X}
+reach = 0.0
+ends = {-1: 0.0, 1: 0.0}
+for step in SINKS:
+    for (name, drain, gate), sign in zip(step, (-1, 1)):
+        if name:
+            sink(name, sign * (reach + sink_half(name)), drain, gate, SINK_TOWARD.get(drain, 0.0))
+            ends[sign] = reach + 2 * sink_half(name)
+    reach = max(ends.values())
+SINK_LEFT, SINK_RIGHT = -ends[-1], ends[1]
 
 # capacitors over the top channel, LO couplers outermost
-CAPACITORS = [("xclp", "lo_p", "qbp", "top", "middle"), ("xcap", "fb_p", "ap", "middle", "middle"),
-              ("xcsp", "fb_p", "fs_p", "middle", "lower"), ("xcref", "vcc", "qref", "top", "upper"),
+CAPACITORS = [("xclp", "lo_p", "qbp", "top", "middle"), ("xcap", "fb_p", "ap", "upper", "middle"),
+              ("xcsp", "fb_p", "fs_p", "upper", "lower"), ("xcref", "vcc", "qref", "top", "upper"),
               ("xcct", "tank_ct", "vss", "lower", "top"), ("xcob", "vcc", "obias", "top", "upper"),
-              ("xcsn", "fb_n", "fs_n", "middle", "lower"), ("xcan", "fb_n", "an", "middle", "middle"),
+              ("xcsn", "fb_n", "fs_n", "upper", "lower"), ("xcan", "fb_n", "an", "upper", "middle"),
               ("xcln", "lo_n", "qbn", "top", "middle")]
 # drops of the top and bottom plates, from each capacitor's left edge, clear of the emitter drops and links below
 CAP_OFFSETS = {"xclp": (15.4, 1.5), "xcap": (7.9, 1.4), "xcsp": (6.5, 1.5), "xcref": (16.3, 3.1),
-               "xcct": (20.5, 1.5), "xcob": (11.3, 3.0), "xcsn": (1.5, 6.5), "xcan": (2.1, 8.6), "xcln": (2.6, 15.0)}
+               "xcct": (20.5, 1.5), "xcob": (11.3, 3.0), "xcsn": (4.8, 6.5), "xcan": (2.1, 8.6), "xcln": (2.6, 15.0)}
 widths = sum(SIZES[name]["w"] for name, *_ in CAPACITORS) + 3.0 * (len(CAPACITORS) - 1)
 x = -widths / 2
+# The bypass caps' lower plates come down in line with the level shift's own drop, where the plate is over it.
+# Offsets past a plate that has shrunk are pulled back under it.
+BYPASSED = {"xcsp": "xrsp", "xcsn": "xrsn"}
 for name, top_net, bottom_net, top_to, bottom_to in CAPACITORS:
-    top_dx, bottom_dx = CAP_OFFSETS[name]
+    top_dx, bottom_dx = (min(dx, SIZES[name]["w"] - 1.0) for dx in CAP_OFFSETS[name])
+    if name in BYPASSED:
+        bottom_dx = min(max(centres[BYPASSED[name]] - x, 1.0), SIZES[name]["w"] - 1.0)
     capacitor(name, x, top_net, bottom_net, top_to, bottom_to, top_dx, bottom_dx)
     x += SIZES[name]["w"] + 3.0
 
@@ -370,7 +415,7 @@ for name, top_net, bottom_net, top_to, bottom_to in CAPACITORS:
 # Each sits in a gap of the rows it crosses, next to the devices that need it.
 LINKS = [
     ("op", -1.0, ("upper", "middle")), ("on", 1.0, ("upper", "middle")),
-    ("tp", -centres["xqt2"] - 4.7, ("upper", "middle")), ("tn", centres["xqt2"] + 4.7, ("upper", "middle")),
+    ("tp", -centres["xrfn"] - 1.1, ("upper", "middle")), ("tn", centres["xrfn"] + 1.1, ("upper", "middle")),
     ("qref", centres["xrbn"] + 1.0, ("upper", "middle", "lower")),
     ("ao_p", -centres["xqe2"] + 4.7, ("upper", "middle")), ("ao_n", centres["xqe2"] - 4.7, ("upper", "middle")),
     ("obias", centres["xran"] + 1.0, ("upper", "lower")),
@@ -479,6 +524,10 @@ for (channel, net), xs in drops.items():
         half = 0.4 if channel in PITCH else 0.2
         y = track(channel, net)
         box("m3", min(xs) - 0.4, y - half, max(xs) + 0.4, y + half)
+for channel, entries in CHANNELS.items():
+    for left, right in (entry for entry in entries if isinstance(entry, tuple)):
+        if max(drops[(channel, left)], default=-1.0) + 0.4 > min(drops[(channel, right)], default=1.0) - 0.4 - 0.21:
+            sys.exit(f"{channel} channel: {left} and {right} share a track and meet")
 
 # port labels
 PORTS = [("vcc", "top"), ("vss", "top"), ("lo_p", "top"), ("lo_n", "top"), ("out_p", "lower"), ("out_n", "lower"),
