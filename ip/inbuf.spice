@@ -21,16 +21,16 @@ xtap_bottom tap vss vss rppd w=1u l=38u ; 9.8 kohm
 xtap_decouple vcc tap cap_cmim w=26u l=26u ; 1 pF, holds the tap against common-mode input
 
 * emitter followers
-xfollow_p vcc term_p lo_p vss npn13G2 Nx=3 ; 4 mA at 1.4 mA an emitter, near peak fT
-xfollow_n vcc term_n lo_n vss npn13G2 Nx=3 ; matches xfollow_p
+xfollow_p vcc term_p lo_p vss npn13G2 Nx=6 ; 11 mA, 1.8 mA an emitter, holds the LO to 110 GHz at slow_hot
+xfollow_n vcc term_n lo_n vss npn13G2 Nx=6 ; matches xfollow_p
 xwire_lo_p lo_p vss cparasitic c=5f ; route to the regen quad
 xwire_lo_n lo_n vss cparasitic c=5f ; route to the regen quad
 
 * follower sinks
-* The rppd in series hides the wide sink's drain capacitance from lo, which gains about 0.5 dB of S11 at the cost of 0.4 V of sink headroom.
-xisolate_p lo_p sink_p vss rppd w=8u l=2.8u ; 100 ohm, 8 um wide for 4 mA
-xisolate_n lo_n sink_n vss rppd w=8u l=2.8u ; 100 ohm, matches xisolate_p
-xsink_p sink_p nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 4 mA, eight unit sinks
-xsink_n sink_n nbias vss vss sg13_hv_nmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; 4 mA, eight unit sinks
+* The rppd in series hides the wide sink's drain capacitance from lo, which gains about 0.5 dB of S11 at the cost of 1.1 V of sink headroom.
+xisolate_p lo_p sink_p vss rppd w=22u l=7.7u ; 100 ohm, 22 um wide for 11 mA
+xisolate_n lo_n sink_n vss rppd w=22u l=7.7u ; 100 ohm, matches xisolate_p
+xsink_p sink_p nbias vss vss sg13_hv_nmos w=220u l=0.5u ng=44 ad=41.8p as=45.9p pd=237u ps=266u ; 11 mA, 22 unit sinks
+xsink_n sink_n nbias vss vss sg13_hv_nmos w=220u l=0.5u ng=44 ad=41.8p as=45.9p pd=237u ps=266u ; 11 mA, 22 unit sinks
 
 .ends inbuf

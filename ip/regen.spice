@@ -17,7 +17,7 @@ xrbp qref qbp vss rppd w=0.5u l=3.8u                     $ 2 kohm, well above th
 xrbn qref qbn vss rppd w=0.5u l=3.8u
 
 * switching quad
-xq3 op qbp ea vss npn13G2 Nx=4                           $ 0.3 mA an emitter at full switch, low density for a fast switch
+xq3 op qbp ea vss npn13G2 Nx=4                           $ 0.3 mA an emitter at full switch; Nx=2 lost K at 125 C to its higher base resistance
 xq4 on qbn ea vss npn13G2 Nx=4
 xq5 on qbp eb vss npn13G2 Nx=4
 xq6 op qbn eb vss npn13G2 Nx=4
