@@ -18,17 +18,17 @@ xrbp qref qbp vss rppd w=0.5u l=3.8u                     $ 2 kohm, well above th
 xrbn qref qbn vss rppd w=0.5u l=3.8u
 
 * switching quad
-xq3 op qbp ea vss npn13G2 Nx=2                           $ 2 mA through one side when switched, near peak fT
-xq4 on qbn ea vss npn13G2 Nx=2
-xq5 on qbp eb vss npn13G2 Nx=2
-xq6 op qbn eb vss npn13G2 Nx=2
+xq3 op qbp ea vss npn13G2 Nx=4                           $ Nx=2 switched slower at 125 C for its higher base resistance
+xq4 on qbn ea vss npn13G2 Nx=4
+xq5 on qbp eb vss npn13G2 Nx=4
+xq6 op qbn eb vss npn13G2 Nx=4
 
 * RF pair, bases on the tuned port
 * Split tail with the emitters joined through xrdeg, so that its transconductance follows xrdeg and not the HBTs'
 * own emitter resistance, which the HBT corners move by a quarter.
 xq1 ea tank_p e1 vss npn13G2 Nx=4                        $ Nx=4 halves the intrinsic emitter resistance of Nx=2
 xq2 eb tank_n e2 vss npn13G2 Nx=4
-xrdeg e1 e2 vss rppd w=4u l=0.65u                        $ 60 ohm, twice the pair's own 1/gm plus emitter resistance
+xrdeg e1 e2 vss rppd w=8u l=0.96u                        $ 40 ohm, about the pair's own 1/gm plus emitter resistance
 xmt1 e1 nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8     $ 4 units, 2 mA a side; flat, so the loads' drop holds hot
 xmt2 e2 nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8
 
@@ -40,8 +40,8 @@ xrln vcc on vss rppd w=4u l=3.58u
 xqt1 tp op te vss npn13G2 Nx=4
 xqt2 tn on te vss npn13G2 Nx=4
 xmte te ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20   $ 10 units, 5 mA at 27 C
-xrcp vcc tp vss rppd w=4u l=1.73u                        $ 130 ohm, 0.33 V at 27 C and 0.7 V hot keep the followers under 1.5 V
-xrcn vcc tn vss rppd w=4u l=1.73u
+xrcp vcc tp vss rppd w=4u l=1.42u                        $ 110 ohm, 0.55 V at 125 C keeps the loop followers under 1.5 V
+xrcn vcc tn vss rppd w=4u l=1.42u
 xrfp tp op vss rppd w=2u l=3.19u                         $ 450 ohm transimpedance
 xrfn tn on vss rppd w=2u l=3.19u
 
@@ -61,7 +61,7 @@ xmf2 fs_n nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12
 * the tank's loss and the quad's softer switching at 125 C.
 xqg1 tank_n fs_p ge1 vss npn13G2 Nx=4                  $ Nx=6 cut the HBT spread little and loaded the tank
 xqg2 tank_p fs_n ge2 vss npn13G2 Nx=4
-xre ge1 ge2 vss rppd w=4u l=0.65u                      $ 60 ohm, about 4x the pair's own 2/gm at 5 mA
+xre ge1 ge2 vss rppd w=8u l=0.65u                      $ 30 ohm, about 3x the pair's own 2/gm at 5 mA
 xmg1 ge1 ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20    $ 10 units, 5 mA a side at 27 C
 xmg2 ge2 ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20
 
