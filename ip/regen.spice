@@ -28,7 +28,7 @@ xq6 op qbn eb vss npn13G2 Nx=4
 * own emitter resistance, which the HBT corners move by a quarter.
 xq1 ea tank_p e1 vss npn13G2 Nx=4                        $ Nx=4 halves the intrinsic emitter resistance of Nx=2
 xq2 eb tank_n e2 vss npn13G2 Nx=4
-xrdeg e1 e2 vss rppd w=8u l=0.96u                        $ 40 ohm, about the pair's own 1/gm plus emitter resistance
+xrdeg e1 e2 vss rppd w=6u l=0.65u                        $ 40 ohm, about the pair's own 1/gm plus emitter resistance
 xmt1 e1 nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8     $ 4 units, 2 mA a side; flat, so the loads' drop holds hot
 xmt2 e2 nbias vss vss sg13_hv_nmos w=40u l=0.5u ng=8
 
@@ -61,7 +61,7 @@ xmf2 fs_n nbias vss vss sg13_hv_nmos w=60u l=0.5u ng=12
 * the tank's loss and the quad's softer switching at 125 C.
 xqg1 tank_n fs_p ge1 vss npn13G2 Nx=4                  $ Nx=6 cut the HBT spread little and loaded the tank
 xqg2 tank_p fs_n ge2 vss npn13G2 Nx=4
-xre ge1 ge2 vss rppd w=8u l=0.65u                      $ 30 ohm, about 3x the pair's own 2/gm at 5 mA
+xre ge1 ge2 vss rppd w=6u l=0.65u                      $ 40 ohm, about 4x the pair's own 2/gm at 5 mA
 xmg1 ge1 ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20    $ 10 units, 5 mA a side at 27 C
 xmg2 ge2 ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20
 

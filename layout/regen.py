@@ -17,18 +17,18 @@ SIZES = {
     "xrd": {"w": 8.0, "l": 1.36}, "xqd": {"nx": 8}, "xmd": {"w": 10, "ng": 2}, "xcct": {"w": 25, "l": 25},
     "xclp": {"w": 18, "l": 18}, "xcln": {"w": 18, "l": 18},
     "xrbp": {"w": 0.5, "l": 3.8}, "xrbn": {"w": 0.5, "l": 3.8},
-    "xq3": {"nx": 2}, "xq4": {"nx": 2}, "xq5": {"nx": 2}, "xq6": {"nx": 2},
-    "xq1": {"nx": 4}, "xq2": {"nx": 4}, "xrdeg": {"w": 4.0, "l": 0.65},
+    "xq3": {"nx": 4}, "xq4": {"nx": 4}, "xq5": {"nx": 4}, "xq6": {"nx": 4},
+    "xq1": {"nx": 4}, "xq2": {"nx": 4}, "xrdeg": {"w": 6.0, "l": 0.65},
     "xmt1": {"w": 40, "ng": 8}, "xmt2": {"w": 40, "ng": 8},
     "xrlp": {"w": 4.0, "l": 3.58}, "xrln": {"w": 4.0, "l": 3.58},
     "xqt1": {"nx": 4}, "xqt2": {"nx": 4}, "xmte": {"w": 100, "ng": 20},
-    "xrcp": {"w": 4.0, "l": 1.73}, "xrcn": {"w": 4.0, "l": 1.73},
+    "xrcp": {"w": 4.0, "l": 1.42}, "xrcn": {"w": 4.0, "l": 1.42},
     "xrfp": {"w": 2.0, "l": 3.19}, "xrfn": {"w": 2.0, "l": 3.19},
     "xqf1": {"nx": 4}, "xqf2": {"nx": 4},
     "xrsp": {"w": 4.0, "l": 1.63}, "xrsn": {"w": 4.0, "l": 1.63},
     "xcsp": {"w": 11.3, "l": 11.3}, "xcsn": {"w": 11.3, "l": 11.3},
     "xmf1": {"w": 60, "ng": 12}, "xmf2": {"w": 60, "ng": 12},
-    "xqg1": {"nx": 4}, "xqg2": {"nx": 4}, "xre": {"w": 4.0, "l": 0.65},
+    "xqg1": {"nx": 4}, "xqg2": {"nx": 4}, "xre": {"w": 6.0, "l": 0.65},
     "xmg1": {"w": 100, "ng": 20}, "xmg2": {"w": 100, "ng": 20},
     "xvar0p": {"w": 1.0, "l": 0.45, "m": 11}, "xvar0n": {"w": 1.0, "l": 0.45, "m": 11},
     "xvar1p": {"w": 1.0, "l": 0.45, "m": 22}, "xvar1n": {"w": 1.0, "l": 0.45, "m": 22},
@@ -397,7 +397,7 @@ CAPACITORS = [("xclp", "lo_p", "qbp", "top", "middle"), ("xcap", "fb_p", "ap", "
               ("xcsn", "fb_n", "fs_n", "upper", "lower"), ("xcan", "fb_n", "an", "upper", "middle"),
               ("xcln", "lo_n", "qbn", "top", "middle")]
 # drops of the top and bottom plates, from each capacitor's left edge, clear of the emitter drops and links below
-CAP_OFFSETS = {"xclp": (15.4, 1.5), "xcap": (7.9, 1.4), "xcsp": (6.5, 1.5), "xcref": (16.3, 3.1),
+CAP_OFFSETS = {"xclp": (15.4, 3.0), "xcap": (7.9, 1.4), "xcsp": (6.5, 1.5), "xcref": (16.3, 3.1),
                "xcct": (20.5, 1.5), "xcob": (11.3, 3.0), "xcsn": (4.8, 6.5), "xcan": (2.1, 8.6), "xcln": (2.6, 15.0)}
 widths = sum(SIZES[name]["w"] for name, *_ in CAPACITORS) + 3.0 * (len(CAPACITORS) - 1)
 x = -widths / 2
