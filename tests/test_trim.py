@@ -111,7 +111,7 @@ def test_nodesets_refuse_a_garbled_or_empty_operating_point():
             trim.nodesets(printed)
 
 
-@pytest.mark.parametrize("iterations, hinted", [(5313, True), (677, False), (1000, False), (1001, True)])
+@pytest.mark.parametrize("iterations, hinted", [(5313, True), (677, False), (1125, False), (2000, False), (2001, True)])
 def test_hint_only_where_the_operating_point_is_slow(tmp_path, monkeypatch, iterations, hinted):
     printed = f"vcc = 3.3\nxdut.xregen.op = 2.9\nTotal iterations = {iterations}\n"
     monkeypatch.setattr(trim, "simulate", lambda folder, name, text: printed)

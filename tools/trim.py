@@ -37,7 +37,7 @@ QUAD_HOLD = 100e-6
 # clean-clone CI run of commit 8c501b8), K read over 0.25 to 0.5 ns lay within 0.4 % of K read over 0.5 to 1 ns.
 END_NS = 0.5
 TONE_FROM_NS = 0.25
-HINT_ITERATIONS = 1000
+HINT_ITERATIONS = 2000
 
 # one deck a frequency: the held reference first, then each LO amplitude
 CONVERSION = """
@@ -155,7 +155,8 @@ def operating_point(folder, netlist):
     ngspice finds that point in HINT_ITERATIONS or fewer. From the bench's bias hint alone it takes 5,313 iterations
     (5 s) at fast_cold, in each of some 60 runs, and about 20 from the nodesets. But ngspice loads every nodeset on
     each iteration, so at slow_hot, where the nodesets did not cut its 677 iterations, they made each point five
-    times slower."""
+    times slower. With the degenerated gain chain fast_cold needs 1,125 iterations, and there its nodesets sent the
+    loop deck's .ac to NaN after 98 s, where without them the deck takes 3 s."""
     loop = regen_sweep.LOOP.format(macro=MACRO, hold=QUAD_HOLD, minus_hold=-QUAD_HOLD, codes="8")
     text = loop.split(".control")[0] + ".control\nalterparam code = 8\nreset\nop\nprint all\nrusage totiter\n.endc\n.end\n"
     printed = simulate(folder, "op", f"{netlist}\n{text}")
