@@ -1,5 +1,5 @@
 * Centre-tapped octagonal spiral on TopMetal2 (the kit's inductor3 PCell), lumped model
-.subckt spiral p n ct vss turns=1 width=8u space=2.1u inner=37u ratio=0.5
+.subckt spiral p n ct vss turns=1 width=8u space=2.1u inner=39u ratio=0.5
 * inner = 37 um centres code 8's band at 400 mVpp (model, drawn regen) between typical and fast_cold, where every
 * code divides 79 GHz at 300 mVpp and the search returns code 8
 
