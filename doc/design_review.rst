@@ -188,31 +188,39 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
        four corners is 6.74 GHz with the lower middle code, 5.86 GHz with the upper one and 5.86 GHz with the code
        nearest the run's middle in frequency. The search takes the upper middle code of an even run unless the run
        touches code 0 alone, and the logic bench's cases follow it. Project row trim_shift_error holds each
-       corner's worst error at 1.5 GHz and is missed at every corner (signoff/pending).
+       corner's worst error at 1.5 GHz: 1.31, 2.63, 2.15 and 3.10 GHz at typical, slow_cold, slow_hot and
+       fast_cold with the degenerated gain chain (make trim at commit 91ad6d1), so it is missed at three corners
+       (signoff/pending).
    * - D14
      - Moving the T² rise out of the RF pair puts the TIA's followers at 1.50 V Vce before any swing and
        saturates the centre-tap follower.
      - Critical
-     - The RF pair keeps ngain, and the LO path itself is to hold its amplitude to 110 GHz at slow_hot.
-     - Rows vce and vce_high_supply at every corner (the RF pair is still on ngain), and project row
-       conversion_slope from the trim bench's K at every corner. The LO path still loses 1.96:1 from 50 to 110 GHz
-       at slow_hot (signoff/pending).
+     - The RF pair takes a flat split tail with 40 ohm between its emitters, so its gain follows that resistor and
+       needs no T² rise, and its loads' drop holds at 125 °C. The TIA and the loop pair keep ngain, with the TIA's
+       loads at 110 ohm so that the loop followers stay under 1.5 V hot. The input followers run at 11 mA to hold
+       the LO towards 110 GHz at slow_hot. Putting the RF pair back on ngain was tried and taken back, because twice
+       the quad's current at 125 °C steepened K's slope (doc/design_notes.md).
+     - Rows vce and vce_high_supply at every corner, and project row conversion_slope from the trim bench's K at
+       every corner (1.47 at slow_hot against 1.96 before, still over 1.3, signoff/pending).
    * - D15
      - The G budget had an empty window: a 1.6:1 spread lets the top corner's run go unbounded, and the loop pair's
        offset asks G of about 2.1 at slow_hot.
      - Critical
      - Division at 250 mVpp at slow_hot over five mismatch samples is a project row, the loop pair's offset is cured
        before G is narrowed, and the window 1.3 to 1.6 at Q ≥ 5 is named at each corner.
-     - Project row least_input_mismatch (bench divide, slow_hot, 250 mVpp, samples 1 to 5), missed in every
-       sample, and trim_run_bounded (signoff/pending). The trim bench prints G at every corner (loop_gain_g): 2.39,
-       1.32, 1.23 and 3.99 at typical, slow_cold, slow_hot and fast_cold (make trim).
+     - Project row least_input_mismatch (bench divide, slow_hot, 250 mVpp, samples 1 to 5), met in two of the five
+       samples since the loop pair was degenerated (none before), and trim_run_bounded (signoff/pending). The trim
+       bench prints G at every corner (loop_gain_g): 2.55, 1.90, 1.20 and 4.48 at typical, slow_cold, slow_hot and
+       fast_cold (make trim at commit 91ad6d1).
    * - D16
      - Raising K at 110 GHz raises it at 79 GHz too, so a steeper K cure widens the band; the 8 mA followers made
        codes 0 to 12 pass and the pick 6.35 GHz low.
      - Serious
      - K's slope, H and Q move together, with G at slow_hot between 1.25 and the bounded-run limit for its Q.
      - The trim bench's K, conversion_slope and loop_gain_g at slow_hot, and rows sensitivity and trim_centre.
-       G at slow_hot is 1.23, below the 1.25 that the least input needs, and no cure is in yet (signoff/pending).
+       With the input followers at 11 mA, K's slope at slow_hot is 1.47 and G there 1.20, the least input 242.2 mVpp
+       and the trim centre 0.90 GHz from 79 GHz. A trial that raised G at slow_hot to 1.29 moved the trim centre at
+       slow_cold to 2.54 GHz and was taken back (doc/design_notes.md).
    * - D17
      - The spec runs took 205 CPU-minutes and the fault check repeated the trim bench, so CI could not reach 30
        minutes, and on a slower machine the sensitivity bench ran past its limit.

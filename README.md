@@ -193,7 +193,7 @@ from the netlists (benches/include/vce.inc).
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
-| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus, and the search again on the model with the tank shifted by -1 to +1 bank step in tenths (benches/trim/shift_tb.sv). Where ngspice needs over 1,000 iterations for the operating point (fast_cold), the later decks start from the first one's as .nodeset lines | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean, loop_gain_across_codes, conversion_slope, trim_shift_error |
+| trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus, and the search again on the model with the tank shifted by -1 to +1 bank step in tenths (benches/trim/shift_tb.sv). Where ngspice needs over 2,000 iterations for the operating point, the later decks start from the first one's as .nodeset lines | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean, loop_gain_across_codes, conversion_slope, trim_shift_error |
 | agree | Command (tools/agree.py) at typical: the model's band edges at 400 mVpp from its own characterisation (K at 400 mVpp only), then the closed-loop band edges on the macro at the searched code, by bisection started within 1.2 GHz of the model's edges (edges to under 0.6 GHz) | agree |
 | logic | Command (benches/logic/run.sh): the self-checking trim search bench around the model (14 cases) and the reset test, in Icarus | logic_bench, logic_reset |
 | flow | Command (tools/flow.py): the kit's stock OpenROAD flow on rtl/trim_search.sv at 100 MHz, then OpenSTA at the slow and fast Liberty corners one at a time with a 5 % derate | flow_setup, flow_hold, flow_route, flow_derate |

@@ -406,11 +406,62 @@ slow_hot, and from the unbounded runs at typical and fast_cold.
 
 ## Loop gain follows the HBTs' speed
 With one device family moved at a time at 27 °C (make regen-families, extracted regen), the peak loop gain at code
-8 is 3.37 with only the HBTs at wcs and 8.30 with only the HBTs at bcs, against 5.31 at tt (-36.5 and +56.4 %,
-against the plan's ±15 %). The resistor, capacitor and MOS corners each move it by 5.9 % or less and the resonance
-by 1.1 % or less. The gain chain works near its own bandwidth at 35 to 49 GHz, so the loop gain follows the HBTs'
-transit time rather than I·R/Vt, which the bias already holds over temperature. The fix is bandwidth margin in the
-gain chain and the LO path, which is not in yet (signoff/pending, gain_chain_bandwidth).
+8 was 3.37 with only the HBTs at wcs and 8.30 with only the HBTs at bcs, against 5.31 at tt (-36.5 and +56.4 %,
+against the plan's ±15 %). The resistor, capacitor and MOS corners each moved it by 5.9 % or less and the resonance
+by 1.1 % or less.
+
+Most of that spread is not the HBTs' transit time but their own emitter and base resistance. Driven from a voltage
+source at 5 GHz, an npn13G2 of Nx=2 at 1.25 mA gives a transconductance of only 0.51 of I/Vt at tt, 0.47 at hbt wcs
+and 0.57 at hbt bcs (Nx=4 at 2.5 mA: 0.51, 0.47 and 0.56), because the kit's HBT corners move the emitter resistance
+by ±27 % and the base resistance by ±12 %. A probe of each stage of the cut loop at 40 GHz and code 8 (schematic,
+27 °C) found every gm stage following it: the RF pair and quad into the Gilbert loads by -8 and +7 %, the TIA by
+-14 and +17 % and the loop pair into the tank by -8 and +9 % between hbt wcs and bcs. The gain chain was
+redesigned so that its gains follow resistors where the current budget allows it:
+
+| Stage | Before | Now |
+|---|---|---|
+| RF pair | Nx=4, 2.5 mA tail from ngain | Nx=4, split tail of 2 mA a side from nbias, 40 ohm between the emitters |
+| Quad | Nx=4 | Nx=4 (Nx=2 lowered K at 125 °C for its higher base resistance) |
+| Gilbert loads | 130 ohm | 250 ohm |
+| TIA | Nx=2, 2.5 mA from ngain, 150 ohm loads, 600 ohm feedback | Nx=4, 5 mA from ngain, 110 ohm loads, 450 ohm feedback |
+| Loop followers | Nx=2, 2 mA, 170 ohm and 0.1 pF level shift | Nx=4, 3 mA, 113 ohm and 0.2 pF level shift |
+| Loop pair | Nx=4, 4 mA tail from ngain | Nx=4, split tail of 5 mA a side from ngain, 40 ohm between the emitters |
+| Input followers (inbuf) | Nx=3, 4 mA | Nx=6, 11 mA |
+
+The supply current at typical rose from 62 to 87 mA. On the extracted regen the HBT corners now move the peak loop
+gain at code 8 by -26.5 and +33.4 % (make regen-families at commit 91ad6d1, doc/regen_families.md), and its fall
+from code 0 to code 15 at tt is 1.16 times against 1.46. The ±15 % is still missed. The TIA is the largest part
+left: its open-loop gain follows the HBTs' emitter resistance and, at a loop gain of 3 to 4, its transimpedance
+follows that gain. A degenerated TIA input pair held its own gain to ±5 % but left the chain at -15 and +16 %, and
+every halving of a stage's sensitivity by degeneration cost about half its gain, which slow_hot can't spare. A bias
+that holds a replica pair's transconductance against the HBT corner is the cure left at the cause. It is not built
+(signoff/pending, gain_chain_bandwidth).
+
+Two trials were taken back. The RF pair on ngain (2 mA a side, 180 ohm loads, 30 ohm between the emitters) raised
+the peak loop gain at slow_hot by 30 % on the schematic, but twice the quad's current at 125 °C cost K at 110 GHz:
+on the extracted core K's slope at slow_hot rose from 1.47 to 1.80, G at slow_hot fell from 1.20 to 1.16 and the
+trim centre at slow_hot moved to 1.66 GHz (make trim). With a 30 ohm RF pair, 600 ohm feedback and 100 ohm TIA
+loads instead, G at slow_hot rose to 1.29 and three of the five mismatch samples divided at 250 mVpp, but the
+searched centres became 0.51, 2.54, 1.55 and 0.70 GHz from 79 GHz (make trim), so that trial was not kept either.
+
+## Schematic sinks carried square-metre junctions
+The regen schematic wrote its sinks' drain and source areas with a u suffix (ad=12u), which SPICE reads as square
+metres, so every sink modelled a junction of millimetres and loaded its node. The split-tail pairs showed it first:
+the level shift's gain read 0.37 at 5 GHz against 0.68 without the areas. The regen sinks now leave the areas to
+the model, and the extracted netlist carries the drawn ones.
+
+## Extracted tank sat 3.5 % high
+With the new gain chain the searched centres were 0.43, 1.07, 0.01 and 3.32 GHz from 79 GHz and the untrimmed centre
+of code 8 was 82.0 GHz at typical (make trim, spiral at 37 um). The extracted netlist writes the varactors with
+pre_layout=0, which drops the model's own fringe and overlap capacitance, so the drawn tank runs higher than the
+schematic one. The spiral's inner diameter went from 37 to 39 um (about 6 % more inductance), which put code 8's
+untrimmed centre at 79.6 GHz at typical.
+
+## Trim bench's nodesets sent fast_cold's loop deck to NaN
+With the new gain chain, ngspice found fast_cold's operating point in 1,125 iterations, just past the bench's 1,000,
+so the trim bench wrote its .nodeset lines into the later decks. The loop deck then ran 98 s for one code and
+returned NaN (13 minutes for the 16 codes before it was stopped), where without the nodesets it takes 3 s. The hint
+now starts past 2,000 iterations.
 
 ## DC-blocked loop pair widened every band
 The loop pair was DC-blocked in a trial: 0.22 pF MIMs from the loop followers into its bases, which sat at the
