@@ -2,9 +2,9 @@ Hatrex no-input bench: regen after the kick with no input, at the code of highes
 .param fin=79e9 ain=0
 .include include/macro.spice
 
-* code of highest peak loop gain, from the regen sweep's loop measurement on the extracted regen: code 0 at all four
-* corners (the peak loop gain falls with the code, because the tank's loaded Q does)
-.csparam idle_code = 0
+* code of highest peak loop gain on the extracted regen, from the trim bench's loop measurement: code 0 at typical,
+* slow_cold and slow_hot, and code 3 at fast_cold, where codes 0 to 5 lie within 0.3 % of each other
+.csparam idle_code = {corner_index == 3 ? 3 : 0}
 
 .control
 let code_value = idle_code

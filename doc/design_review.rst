@@ -62,7 +62,8 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Serious
      - Short judged runs, bisection in one deck, characterisation by .ac and open-loop runs.
      - Measured run times in doc/run_times.md and the CI wall time in the README: 59.4 minutes on a clean clone of
-       commit 42af390 against the 30 aimed at, then 21.0 minutes on commit cfa4c8d (D17).
+       commit 42af390 against the 30 aimed at, then 21.0 minutes on commit cfa4c8d (D17) and 22.2 minutes on
+       commit 5cb868f.
    * - D8
      - Vbe at -40 °C is 0.99 V, which put the quad near 1.4 V.
      - Minor
@@ -185,8 +186,10 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - The middle rule (lower or upper code on a tie, or the code nearest the run's middle in frequency) is chosen
        by the worst centre error in the model over tank shifts of up to ±1 step at each corner.
      - make middle-rule (doc/middle_rule.md): over tank shifts of up to ±1 step the worst centre error over the
-       four corners is 6.74 GHz with the lower middle code, 5.86 GHz with the upper one and 5.86 GHz with the code
-       nearest the run's middle in frequency. The search takes the upper middle code of an even run unless the run
+       four corners was 6.74 GHz with the lower middle code, 5.86 GHz with the upper one and 5.86 GHz with the code
+       nearest the run's middle in frequency on the first gain chain. On the parameter files of the clean-clone CI
+       run of commit 5cb868f every rule gives 3.10 GHz, set by fast_cold's unbounded run, and at the next-worst
+       corner, slow_cold, the upper and frequency rules give 2.63 GHz against the lower rule's 2.67 GHz. The search takes the upper middle code of an even run unless the run
        touches code 0 alone, and the logic bench's cases follow it. Project row trim_shift_error holds each
        corner's worst error at 1.5 GHz: 1.31, 2.63, 2.15 and 3.10 GHz at typical, slow_cold, slow_hot and
        fast_cold with the degenerated gain chain (make trim at commit 91ad6d1), so it is missed at three corners
@@ -228,6 +231,6 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - CPU-minutes cut by measured levers (the transient's step and charge tolerance, the operating point found
        once in the trim bench, the agree bench started from the model's edges), the sensitivity bench's 6 ns
        counted run kept, and every bench's minutes sized for a machine twice as slow.
-     - doc/run_times.md from the clean-clone CI run of commit cfa4c8d: 21.0 minutes in all, 82 CPU-minutes of
-       specification runs against 205, and every run under a third of its bench's minutes (the longest the agree
-       bench's 6.7 of 30). The README gives the whole run's time.
+     - doc/run_times.md from the clean-clone CI run of commit 5cb868f: 22.2 minutes in all, 81 CPU-minutes of
+       specification runs (205 in 42af390, 82 in cfa4c8d), and every run under a third of its bench's minutes (the
+       longest the agree bench's 6.8 of 30). The README gives the whole run's time.

@@ -311,6 +311,14 @@ def test_a_tie_goes_to_the_rule_listed_first():
     assert middle_rule.choose(studies) == "frequency"
 
 
+def test_a_tie_at_the_worst_corner_goes_to_the_next_worst_in_either_order():
+    rules = ["lower", "upper"]
+    one = {"a": [result(0.0, {"lower": 3.1, "upper": 3.1})], "b": [result(0.0, {"lower": -2.67, "upper": -2.63})]}
+    assert middle_rule.choose(one, rules) == "upper"
+    two = {"a": [result(0.0, {"lower": 3.1, "upper": 3.1})], "b": [result(0.0, {"lower": -2.63, "upper": -2.67})]}
+    assert middle_rule.choose(two, rules) == "lower"
+
+
 def test_report_names_the_rule_and_its_tie():
     studies = {corner: [result(steps, {"lower": -2.0 - steps, "upper": -1.5, "frequency": 1.5})
                         for steps in middle_rule.SHIFTS] for corner in middle_rule.CORNERS}

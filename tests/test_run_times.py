@@ -63,7 +63,7 @@ def test_every_run_under_a_third():
 def test_earlier_totals_stand_beside_the_new(tmp_path):
     earlier = tmp_path / "old.md"
     earlier.write_text("# Bench run times\n\n| Bench | Run | Minutes |\n|---|---|---|\n| divide | typical | 1.6 |\n"
-                       "| divide | slow_cold | 5.0 |\n| band | typical | 3.6 |\n")
+                       "| divide | slow_cold | 5.0 |\n| band | typical | 3.6 |\n| divide | slip/typical | 2.0 |\n")
     before = run_times.earlier_totals(earlier)
     assert before == pytest.approx({"divide": 6.6, "band": 3.6})
     found = {("divide", "typical"): 60.0, ("divide", "slip/typical"): 120.0}

@@ -311,12 +311,17 @@ def check_product_rule(results, corner):
 
 
 def choose(studies, rules=RULES):
-    """The rule with the least worst |error| over the corners, to 0.01 GHz. RULES runs from the least logic to the
-    most, so a tie goes to the simpler rule."""
+    """The rule with the least worst |error| over the corners, to 0.01 GHz. A tie goes to the rule with the least
+    worst error at the next-worst corner, and so on, because a corner whose run is never bounded gives every rule
+    the same worst error. A full tie goes to the simpler rule, as RULES runs from the least logic to the most."""
     if not studies:
         raise RuleError("no corners to judge")
-    return min(rules, key=lambda rule: round(max(abs(worst(results, rule)["errors"][rule])
-                                                 for results in studies.values()), 2))
+
+    def corner_worsts(rule):
+        return sorted((round(abs(worst(results, rule)["errors"][rule]), 2) for results in studies.values()),
+                      reverse=True)
+
+    return min(rules, key=corner_worsts)
 
 
 # report
@@ -367,7 +372,8 @@ def report(studies, chosen, source, table_path):
     lines.append("| all | " + " | ".join(f"{worst_by_rule[rule]:.2f}" for rule in rules) + " |")
     tied = [rule for rule in rules if rule != chosen and round(worst_by_rule[rule], 2) == round(worst_by_rule[chosen], 2)]
     tie = (f" The {' and '.join(tied)} rule{'s tie' if len(tied) > 1 else ' ties'} with it to 0.01 GHz, and a tie goes "
-           "to the rule with the least logic, which the table lists first." if tied else "")
+           "to the least worst error at the next-worst corner, then to the rule with the least logic, which the table "
+           "lists first." if tied else "")
     lines += [
         "",
         f"The least worst error over the corners is that of the {chosen} rule, {worst_by_rule[chosen]:.2f} GHz.{tie} "

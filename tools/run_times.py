@@ -46,7 +46,8 @@ def bench_minutes(config):
 
 
 def earlier_totals(path):
-    """{bench: minutes} summed from the run rows of an earlier table of this form."""
+    """{bench: minutes} summed from the specification's run rows of an earlier table of this form; a fault's runs,
+    named FAULT/RUN, are left out, as the new table's spec column leaves them out."""
     totals = {}
     try:
         text = Path(path).read_text()
@@ -54,7 +55,7 @@ def earlier_totals(path):
         raise BadInput(f"{path}: {error.strerror}") from None
     for line in text.split(END_MARKER)[0].splitlines():
         found = re.fullmatch(r"\|\s*([\w-]+)\s*\|\s*([^|]+?)\s*\|\s*(\S+)\s*\|", line.strip())
-        if not found or found[1] in ("Bench",) or set(found[1]) <= set("-"):
+        if not found or found[1] in ("Bench",) or set(found[1]) <= set("-") or "/" in found[2]:
             continue
         try:
             totals[found[1]] = totals.get(found[1], 0.0) + float(found[3])

@@ -34,7 +34,7 @@ failing item stands in signoff/pending with its reason.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of commit
-4df674a, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
+5cb868f, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
 simulates the drawn regen and div2_fast from their extracted netlists (capacitance only, parallel MOS fingers
 merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias from their schematics, each corner at
 the code that the trim search picked there (trim/codes.spice). signoff marks a row "met on the schematic" while any
@@ -48,54 +48,54 @@ bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.t
 | Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 242.19 | mVpp | slow_hot | 54.688 | 242.19 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.32 | mVpp | slow_hot | 617.32 | 680.88 | met on the schematic |
-| Output duty cycle (transistors) | at least 45, at most 55 | 50.002 | % | slow_hot | 49.998 | 50.002 | met on the schematic |
-| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.491 | % | typical sample 10 | 49.584 | 50.491 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.396 | V | fast_cold | 1.294 | 1.396 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4005 | V | slow_cold vdd=3.465 | 1.3132 | 1.4005 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 62.371 | mA | typical | 62.371 | 62.371 | met on the schematic |
-| Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 180 | deg | typical | 180 | 180 | met on the schematic |
-| Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.11 | deg | fast_cold | 57.11 | 64.54 | met on the schematic |
-| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.08277 | mVpp | fast_cold | 0.04725 | 0.08277 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.95 | mVpp | slow_hot | 617.95 | 681.38 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 49.999 | % | slow_hot | 49.999 | 50.001 | met on the schematic |
+| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.363 | % | typical sample 9 | 49.656 | 50.363 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.4487 | V | slow_hot | 1.3442 | 1.4487 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.473 | V | slow_hot vdd=3.465 | 1.3612 | 1.473 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 87.054 | mA | typical | 87.054 | 87.054 | met on the schematic |
+| Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 111.2 | deg | slow_hot | 111.2 | 126.2 | met on the schematic |
+| Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.12 | deg | fast_cold | 57.12 | 64.55 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.04754 | mVpp | fast_cold | 0.02803 | 0.04754 | met on the schematic |
 | Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7814 | us | slow_cold | 2.4849 | 4.7814 | met on the schematic |
-| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 4.4059 | GHz | slow_hot | 0.6063 | 4.4059 | missed on the schematic |
+| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 1.1348 | GHz | typical | 0.2719 | 1.1348 | met on the schematic |
 | Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 78.394 | GHz | typical | 76.198 | 81.054 | measured on the schematic (stretch) |
-| Model against transistor band edges at 400 mVpp, typical | at most 3 | 0.252 | % | typical | 0.252 | 0.252 | met on the schematic |
-| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 97.757 | GHz | slow_hot | 97.757 | 120 | met on the schematic (stretch) |
+| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 79.579 | GHz | typical | 79.579 | 80.445 | measured on the schematic (stretch) |
+| Model against transistor band edges at 400 mVpp, typical | at most 3 | 1.73 | % | typical | 1.73 | 1.73 | met on the schematic |
+| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 102.39 | GHz | slow_hot | 102.39 | 120 | met on the schematic (stretch) |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.7834 | ns | typical | 2.7834 | 2.7834 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1048 | ns | typical | 0.1048 | 0.1048 | met |
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
-| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 2 | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 1 | 0 | 16.089 | missed on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 1 | 16 | 16 | met on the schematic |
+| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 2 | 0 | 16.01 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
-| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=125 | 16 | 16 | met on the schematic |
-| Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 107.2 | ns | slow_hot | 80.7 | 107.2 | met on the schematic |
+| Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
+| Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 104.6 | ns | slow_hot | 79.33 | 104.6 | met on the schematic |
 | The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
-| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -4.4059 | GHz | slow_hot | -4.4059 | 1.1598 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -1.1348 | GHz | typical | -1.1348 | 0.948 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
-| Spread of regen's peak loop gain with the quad held switched across the 16 codes, half the range over the mean (transistors, trim bench) | at most 5 | 24.08 | % | slow_cold | 13.39 | 24.08 | missed on the schematic |
-| Quad's conversion gain at 300 mVpp, 50 GHz over 110 GHz (transistors, trim bench) | at most 1.3 | 1.96 |  | slow_hot | 0.9611 | 1.96 | missed on the schematic |
-| Largest distance from 79 GHz of the searched code's band centre at 400 mVpp over tank shifts of -1 to +1 bank step (model) | at most 1.5 | 5.862 | GHz | slow_hot | 2.237 | 5.862 | missed on the schematic |
+| Spread of regen's peak loop gain with the quad held switched across the 16 codes, half the range over the mean (transistors, trim bench) | at most 5 | 13.27 | % | slow_cold | 5.13 | 13.27 | missed on the schematic |
+| Quad's conversion gain at 300 mVpp, 50 GHz over 110 GHz (transistors, trim bench) | at most 1.3 | 1.469 |  | slow_hot | 1.05 | 1.469 | missed on the schematic |
+| Largest distance from 79 GHz of the searched code's band centre at 400 mVpp over tank shifts of -1 to +1 bank step (model) | at most 1.5 | 3.103 | GHz | fast_cold | 1.308 | 3.103 | missed on the schematic |
 
-Per corner, the least input at 79 GHz is 109.4, 171.9, 242.2, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
-output swing 652, 637, 617, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. At
-250 mVpp at slow_hot none of five mismatch samples divides, because the loop pair takes the gain chain's offsets
-as DC (signoff/pending). The TIA row
-reads 180 degrees because the TIA's own loop gain stays below 0 dB at every frequency (about -4 dB at typical), so
-it cannot ring. At fast_cold the supply is already 3.465 V, so both Vce rows take the same run there. The no-input
-row runs at code 0, the code of highest peak loop gain at every corner on the extracted regen. The whole `.ci/run`
-took 21.0 minutes on the 8-core machine on a clean clone of commit cfa4c8d, which gave the same table: the spec
-check 11.2 minutes and the fault check 9.0, against 59.4 minutes for commit 42af390 and the 30 that the
-specification aims at. Every bench run took under a third of its bench's minutes, the longest the agree bench's
-6.7 minutes, so CI still lands on a machine twice as slow (doc/run_times.md has each bench's runs and the levers).
+Per corner, the least input at 79 GHz is 101.6, 125.0, 242.2, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
+output swing 653, 638, 618, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. The
+trim search's centre lies within 1.5 GHz of 79 GHz at all four corners. At 250 mVpp at slow_hot two of the five
+mismatch samples divide, because the loop gain there has little margin (signoff/pending). The TIA's own loop gain
+peaks at 3 to 4.6 dB, with 111 to 126 degrees of phase margin. At fast_cold the supply is already 3.465 V, so both
+Vce rows take the same run there. The no-input row runs at the code of highest peak loop gain on the extracted
+regen, code 0 at three corners and code 3 at fast_cold. The whole `.ci/run` took 22.2 minutes on the 8-core
+machine on a clean clone of commit 5cb868f: the spec check 11.7 minutes and the fault check 9.8, against the 30
+that the specification aims at. Every bench run took under a third of its bench's minutes, the longest the agree
+bench's 6.8 minutes, so CI still lands on a machine twice as slow (doc/run_times.md has each bench's runs and the
+levers).
 
 ## Ports
 
@@ -111,9 +111,10 @@ specification aims at. Every bench run took under a third of its bench's minutes
 The regenerative stage (ip/regen.spice) is a Gilbert cell whose output current goes into a shunt-feedback
 transimpedance stage. Emitter followers and a level shift drive a loop pair, whose collectors feed current into the
 tuned port, where the RF pair's bases sit on a centre-tapped spiral (ip/spiral.spice). Because the loop pair drives
-the tank as a current, the varactor bank does not change the feedback factor: on the schematic the peak loop gain
-held within ±1.2 % across the codes at typical. On the drawn regen it falls from code 0 to code 15 (±18 % at
-typical), because the gain chain's wired nodes lose gain as the resonance rises (doc/design_notes.md,
+the tank as a current, the varactor bank does not change the feedback factor. The RF pair and the loop pair each
+take a split tail with a resistor between their emitters, so their gain follows that resistor more than the HBTs'
+own emitter resistance, which the HBT corners move by about a quarter, and the loop pair tolerates the DC offset of
+the stages before it. On the drawn regen the peak loop gain spreads ±5 to ±13 % across the codes (doc/design_notes.md,
 signoff/pending). The divided output is taken through an AC-coupled amplifier, so the loop's own DC offset never
 reaches the first static divider's clock.
 
@@ -124,9 +125,10 @@ low, it pulls tune<k> near vss and the group inverts. So a higher code moves the
 varactor (sg13_hv_svaricap) was the first choice, but its model stops ngspice's transient at several temperatures
 (doc/design_notes.md).
 
-regen's gain stages (the RF pair, the TIA and the loop pair) take their tails from ngain, which rises about as T²
-(a PTAT current plus a clipped PTAT-minus-CTAT term), because the quad's conversion gain falls as 1/T at a fixed LO
-amplitude. Every other tail takes the temperature-flat nbias, so the swings across rppd loads hold over temperature.
+The TIA and the loop pair take their tails from ngain, which rises about as T² (a PTAT current plus a clipped
+PTAT-minus-CTAT term), because the quad's conversion gain falls as 1/T at a fixed LO amplitude and the tank's Q falls
+hot. The degenerated RF pair and every other tail take the temperature-flat nbias, so the Gilbert loads' drop and
+the swings across rppd loads hold over temperature.
 
 The static dividers (ip/div2_fast.spice, ip/div2.spice) are ECL master-slave latches with rppd loads. The output
 buffer (ip/outbuf.spice) is a differential pair driven from the last divider's collector-level output. The input
@@ -191,7 +193,7 @@ from the netlists (benches/include/vce.inc).
 | divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical; at 250 mVpp, 5 mismatch samples at slow_hot | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current, least_input_mismatch |
 | band | Macro at 76 and 82 GHz, 400 mVpp; at typical also at -40 and 125 °C | band_76, band_82, band_76_temperature, band_82_temperature |
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
-| stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at every corner), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
+| stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at three corners and code 3 at fast_cold), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |
 | startup | Bias cell with its gate and well loads, 1 µs supply ramp | startup |
 | trim | Command (tools/trim.py): H by .ac at all 16 codes, K from 0.5 ns open-loop transients, the 7 to 8 code step on the macro (benches/settling.sp), then the search, model and counter in Icarus, and the search again on the model with the tank shifted by -1 to +1 bank step in tenths (benches/trim/shift_tb.sv). Where ngspice needs over 2,000 iterations for the operating point, the later decks start from the first one's as .nodeset lines | trim_centre, trim_time, trim_code_used, trim_spread, stretch_88, loop_settling, trim_run_bounded, trim_run_lean, loop_gain_across_codes, conversion_slope, trim_shift_error |
 | agree | Command (tools/agree.py) at typical: the model's band edges at 400 mVpp from its own characterisation (K at 400 mVpp only), then the closed-loop band edges on the macro at the searched code, by bisection started within 1.2 GHz of the model's edges (edges to under 0.6 GHz) | agree |

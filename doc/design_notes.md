@@ -463,6 +463,16 @@ so the trim bench wrote its .nodeset lines into the later decks. The loop deck t
 returned NaN (13 minutes for the 16 codes before it was stopped), where without the nodesets it takes 3 s. The hint
 now starts past 2,000 iterations.
 
+## Mismatch at slow_hot is a loop-gain margin now
+With the loop pair degenerated, two of the five mismatch samples divide at 250 mVpp at slow_hot, against none
+before (clean-clone CI run of commit 5cb868f, samples 1 and 4, tanks of 247 and 227 mVpp). An .op of each sample's
+deck puts 76 and 50 mV of DC offset on the loop pair's bases in the passing samples and 22, 54 and 44 mV in the
+failing ones, so the offset no longer decides which sample divides. The failing samples simply lack loop gain: at
+slow_hot G is 1.20 at 300 mVpp and the least input 242.2 mVpp without mismatch. A trial that raised G at slow_hot
+to 1.29 (30 ohm RF pair, 600 ohm feedback) divided in three of the five samples and was not kept, because it
+moved the trim centre at slow_cold to 2.54 GHz (see above). The row stays open (signoff/pending,
+least_input_mismatch).
+
 ## DC-blocked loop pair widened every band
 The loop pair was DC-blocked in a trial: 0.22 pF MIMs from the loop followers into its bases, which sat at the
 centre tap's level through 2 kohm rppd, with the level shift removed. Its input offset fell from 50 to 107 mV to
