@@ -93,7 +93,8 @@ peaks at 3 to 4.6 dB, with 111 to 126 degrees of phase margin. At fast_cold the 
 Vce rows take the same run there. The no-input row runs at the code of highest peak loop gain on the extracted
 regen, code 0 at three corners and code 3 at fast_cold. The whole `.ci/run` took 22.2 minutes on the 8-core
 machine on a clean clone of commit 5cb868f: the spec check 11.7 minutes and the fault check 9.8, against the 30
-that the specification aims at. Every bench run took under a third of its bench's minutes, the longest the agree
+that the specification aims at. The run on commit 7b76f32, which moved the no-input bench to code 3 at fast_cold,
+took 22.7 minutes and gave the same table. Every bench run took under a third of its bench's minutes, the longest the agree
 bench's 6.8 minutes, so CI still lands on a machine twice as slow (doc/run_times.md has each bench's runs and the
 levers).
 
