@@ -437,6 +437,11 @@ every halving of a stage's sensitivity by degeneration cost about half its gain,
 that holds a replica pair's transconductance against the HBT corner is the cure left at the cause. It is not built
 (signoff/pending, gain_chain_bandwidth).
 
+A feedback resistor of rsil (about +3,100 ppm/K, against rppd's near-flat one) was tried on the schematic to give
+the loop gain a positive temperature coefficient: the peak loop gain at code 8 moved by +4.6 % at slow_hot, -7 % at
+slow_cold and -15 % at fast_cold (loop measurement, schematic, development run). That narrows the corner spread but
+does not give slow_hot the margin that its mismatch samples need, so it was not drawn.
+
 Two trials were taken back. The RF pair on ngain (2 mA a side, 180 ohm loads, 30 ohm between the emitters) raised
 the peak loop gain at slow_hot by 30 % on the schematic, but twice the quad's current at 125 °C cost K at 110 GHz:
 on the extracted core K's slope at slow_hot rose from 1.47 to 1.80, G at slow_hot fell from 1.20 to 1.16 and the
