@@ -106,9 +106,9 @@ def vertical(name, x, y1, y2, net, width=0.3):
     box(name, x - width / 2, y1, x + width / 2, y2, net)
 
 
-def place(pcell, params, x, y, mirror=False):
+def place(pcell, params, x, y, mirror=False, angle=0):
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, mirror, x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, angle, mirror, x, y)))
 
 
 # rows and channels, bottom up
@@ -206,8 +206,7 @@ def resistor(name, x_left, y_bottom, upper_net, lower_net, up, down, lower_metal
 # rppd on its side, centred on x = 0 between the emitters of a pair, each end joined on Metal2 to one emitter bar
 def bridge(name, y0, left_net, right_net, left_reach, right_reach):
     w, l = SIZES[name]["w"], SIZES[name]["l"]
-    cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": 0})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 90, False, l / 2, y0 - w / 2)))
+    place("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, l / 2, y0 - w / 2, angle=90)
     spread = max(w / 2 - 0.5, 0.0)
     for x, reach, net in ((-l / 2 - 0.28, left_reach, left_net), (l / 2 + 0.28, right_reach, right_net)):
         for dy in sorted({-spread, 0.0, spread}):
