@@ -110,7 +110,7 @@ At the searched code of each corner, from the CI run (transistors unless marked)
 The inputs are AC-coupled on chip through 1 pF, so the VCO may drive them at any DC level. The 2 x 48 ohm
 termination gave an S11 of -10.6 dB at typical over 76 to 82 GHz in the first circuit's inbuf development bench
 (.ac, schematic), -12.5 dB at fast_cold, and -9.7 and -8.8 dB at slow_cold and slow_hot. Since the input followers
-went from Nx=3 at 4 mA to Nx=6 at 11 mA, a development .ac of the new inbuf gave -8.4 dB at 79 GHz at typical and
+went from Nx=3 at 4 mA to Nx=6 at 11 mA, a development .ac of the new inbuf (schematic) gave -8.4 dB at 79 GHz at typical and
 -6.3 dB at slow_hot, about 2 dB worse. Neither bench is part of CI, and the specification sets no S11 limit. The supply current at each corner is in the table above, from the divide
 bench; the specification limits it at typical only.
 

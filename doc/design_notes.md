@@ -462,6 +462,15 @@ pre_layout=0, which drops the model's own fringe and overlap capacitance, so the
 schematic one. The spiral's inner diameter went from 37 to 39 um (about 6 % more inductance), which put code 8's
 untrimmed centre at 79.6 GHz at typical.
 
+## Headroom and layout slips of the redesign
+With a 130 ohm TIA load on a 5 mA ngain tail, the loop followers reached 1.508 V collector-emitter at slow_hot
+(divide bench, schematic), because the TIA's drop at 125 °C (0.65 V) adds to the followers' Vbe. The loads went
+to 110 ohm, and the largest Vce is now 1.449 V (1.473 V at 3.465 V) on the extracted core. In the layout, the loop
+pair's 40 ohm degeneration resistor at 8 um width left its contact heads too close in the sideways placement
+between the emitters (ContBar and Metal1 spacing errors, and LVS lost the resistor), so it stays at 6 um. With the
+quad back at Nx=4, row 1 grew and the LO coupler's lower-plate drop crossed out_p on Metal4; the script stopped
+with its crossing message and the drop moved 1.5 um inward.
+
 ## Trim bench's nodesets sent fast_cold's loop deck to NaN
 With the new gain chain, ngspice found fast_cold's operating point in 1,125 iterations, just past the bench's 1,000,
 so the trim bench wrote its .nodeset lines into the later decks. The loop deck then ran 98 s for one code and
@@ -475,8 +484,11 @@ deck puts 76 and 50 mV of DC offset on the loop pair's bases in the passing samp
 failing ones, so the offset no longer decides which sample divides. The failing samples simply lack loop gain: at
 slow_hot G is 1.20 at 300 mVpp and the least input 242.2 mVpp without mismatch. A trial that raised G at slow_hot
 to 1.29 (30 ohm RF pair, 600 ohm feedback) divided in three of the five samples and was not kept, because it
-moved the trim centre at slow_cold to 2.54 GHz (see above). The row stays open (signoff/pending,
-least_input_mismatch).
+moved the trim centre at slow_cold to 2.54 GHz (see above). The waveforms
+of that run read the same way: in sample 1 the tank takes about 2 ns to build to 250 mVpp and the output then
+divides cleanly, while in samples 2 and 5 the tank never starts and the output is the ECL chain running free
+(near f/8.6 in sample 2, and by chance near f/16 in sample 5, which only the envelope rule rejects). The row stays
+open (signoff/pending, least_input_mismatch).
 
 ## DC-blocked loop pair widened every band
 The loop pair was DC-blocked in a trial: 0.22 pF MIMs from the loop followers into its bases, which sat at the
