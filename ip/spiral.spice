@@ -1,7 +1,7 @@
 * Centre-tapped octagonal spiral on TopMetal2 (the kit's inductor3 PCell), lumped model
 .subckt spiral p n ct vss turns=1 width=8u space=2.1u inner=39u ratio=0.5
-* inner = 37 um centres code 8's band at 400 mVpp (model, drawn regen) between typical and fast_cold, where every
-* code divides 79 GHz at 300 mVpp and the search returns code 8
+* inner = 39 um centres code 8's band at 400 mVpp (model, drawn regen) near 79 GHz at typical and fast_cold, where
+* the run of passing codes is open and the search's pick rests on code 8's own offset
 
 * geometry
 .param outer = {inner + 2*turns*width + 2*(turns - 1)*space}
