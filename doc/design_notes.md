@@ -490,7 +490,7 @@ divides cleanly, while in samples 2 and 5 the tank never starts and the output i
 (near f/8.6 in sample 2, and by chance near f/16 in sample 5, which only the envelope rule rejects). The row stays
 open (signoff/pending, least_input_mismatch).
 
-A later run (signoff sim of the divide bench at slow_hot and 250 mVpp, five mismatch samples, extracted regen and
+A later run (signoff sim of the divide bench at commit ada28c5, slow_hot and 250 mVpp, five mismatch samples, extracted regen and
 div2_fast) tried codes 6, 7 and 8 there. Each sample's tank at the end of the 4 ns run was 230, 1.5, 3.3, 202 and 5.4
 mVpp at code 6, 247, 1.6, 3.7, 227 and 11.6 mVpp at code 7, and 209, 1.7, 2.8, 173 and 2.3 mVpp at code 8. The
 failing samples start at none of the three codes, and code 7 gives every sample its largest tank, so mismatch does
