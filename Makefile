@@ -89,12 +89,14 @@ regen-families: all
 	signoff sim -j 2 sweeps/families.toml loop --samples 0 --out build/families
 	python3 tools/families_report.py sweeps/families.toml build/families doc/regen_families.md "commit $(shell git describe --always --dirty)"
 
-# crossed corners, once outside CI: each block's shortest bench
+# crossed corners, once outside CI: each block's shortest bench, and the largest Vce on typical, slow and fast silicon
+# at every crossing of supply and temperature
 crossed: all
-	signoff sim sweeps/crossed.toml divide --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
-	signoff sim sweeps/crossed.toml toggle --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
-	signoff sim sweeps/crossed.toml startup --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
-	signoff sim sweeps/crossed.toml stability --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml divide --out build/crossed/divide --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml toggle --out build/crossed/toggle --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml startup --out build/crossed/startup --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml stability --out build/crossed/stability --corner slow_cold_high_supply,fast_hot_low_supply,slow_passives_fast_hbt,fast_passives_slow_hbt
+	signoff sim sweeps/crossed.toml breakdown --out build/crossed/breakdown --corner typical,slow,fast --at temp=-40,27,125 --at vdd=3.135,3.3,3.465
 
 clean:
 	rm -rf build

@@ -40,14 +40,18 @@ xrln vcc on vss rppd w=4u l=3.58u
 xqt1 tp op te vss npn13G2 Nx=4
 xqt2 tn on te vss npn13G2 Nx=4
 xmte te ngain vss vss sg13_hv_nmos w=100u l=0.5u ng=20   $ 10 units, 5 mA at 27 C
-xrcp vcc tp vss rppd w=4u l=1.42u                        $ 110 ohm, 0.55 V at 125 C keeps the loop followers under 1.5 V
+xrcp vcc tp vss rppd w=4u l=1.42u                        $ 110 ohm, 0.58 to 0.63 V at 125 C
 xrcn vcc tn vss rppd w=4u l=1.42u
 xrfp tp op vss rppd w=2u l=3.19u                         $ 450 ohm transimpedance
 xrfn tn on vss rppd w=2u l=3.19u
 
 * loop followers and level shift
-xqf1 vcc tp fb_p vss npn13G2 Nx=4                     $ 3 mA, Nx=4 halves the intrinsic emitter resistance that moves with the HBT corner
-xqf2 vcc tn fb_n vss npn13G2 Nx=4
+* The followers' collectors sit 0.2 V below vcc on vfol, so that the TIA's drop on hot fast silicon leaves them
+* under 1.5 V. vfol carries the sum of both followers' currents, which holds nearly steady, so it needs no bypass.
+xrcfp vcc vfol vss rppd w=5u l=1u                     $ 66 ohm, the two in parallel drop 0.2 V at 6 mA
+xrcfn vcc vfol vss rppd w=5u l=1u
+xqf1 vfol tp fb_p vss npn13G2 Nx=4                    $ 3 mA, Nx=4 halves the intrinsic emitter resistance that moves with the HBT corner
+xqf2 vfol tn fb_n vss npn13G2 Nx=4
 xrsp fb_p fs_p vss rppd w=4u l=1.63u                   $ 113 ohm, 0.34 V at 3 mA keeps the loop pair's Vbc under 0.25 V
 xrsn fb_n fs_n vss rppd w=4u l=1.63u
 xcsp fb_p fs_p cap_cmim w=11.3u l=11.3u                $ 0.2 pF bypasses the level shift at f/2

@@ -24,7 +24,7 @@ SIZES = {
     "xqt1": {"nx": 4}, "xqt2": {"nx": 4}, "xmte": {"w": 100, "ng": 20},
     "xrcp": {"w": 4.0, "l": 1.42}, "xrcn": {"w": 4.0, "l": 1.42},
     "xrfp": {"w": 2.0, "l": 3.19}, "xrfn": {"w": 2.0, "l": 3.19},
-    "xqf1": {"nx": 4}, "xqf2": {"nx": 4},
+    "xqf1": {"nx": 4}, "xqf2": {"nx": 4}, "xrcfp": {"w": 5.0, "l": 1.0}, "xrcfn": {"w": 5.0, "l": 1.0},
     "xrsp": {"w": 4.0, "l": 1.63}, "xrsn": {"w": 4.0, "l": 1.63},
     "xcsp": {"w": 11.3, "l": 11.3}, "xcsn": {"w": 11.3, "l": 11.3},
     "xmf1": {"w": 60, "ng": 12}, "xmf2": {"w": 60, "ng": 12},
@@ -52,7 +52,7 @@ CHANNELS = {
               ("fs_p", "fs_n"), "vss", "tune3", "tune2", "tune1", "tune0", "tank_n", "tank_p"],
     "middle": ["tank_n", "tank_p", ("ea", "eb"), ("ap", "an"), "qref", "qbn", "qbp", ("ao_p", "ao_n"),
                ("tp", "tn"), ("op", "on")],
-    "upper": ["vss", ("fb_p", "fb_n"), "vcc", "cd", "ao_n", "ao_p", "qref", ("tp", "tn"), "obias", "on", "op"],
+    "upper": ["vss", ("fb_p", "fb_n"), "vcc", "vfol", "cd", "ao_n", "ao_p", "qref", ("tp", "tn"), "obias", "on", "op"],
     "top": ["lo_n", "lo_p", "vss", "vcc"],
 }
 PITCH = {"rails": 1.3, "top": 1.3}
@@ -305,7 +305,7 @@ PARTNER = {"xq5": "xq4", "xq6": "xq3", "xqt2": "xqt1", "xrfn": "xrfp", "xqf2": "
 HBT_NETS = {
     "xq3": ("op", "qbp", "ea"), "xq4": ("on", "qbn", "ea"), "xq5": ("on", "qbp", "eb"), "xq6": ("op", "qbn", "eb"),
     "xqt1": ("tp", "op", "te"), "xqt2": ("tn", "on", "te"),
-    "xqf1": ("vcc", "tp", "fb_p"), "xqf2": ("vcc", "tn", "fb_n"),
+    "xqf1": ("vfol", "tp", "fb_p"), "xqf2": ("vfol", "tn", "fb_n"),
     "xqa1": ("ao_n", "ap", "at"), "xqa2": ("ao_p", "an", "at"), "xqe1": ("vcc", "ao_p", "out_p"),
     "xqe2": ("vcc", "ao_n", "out_n"), "xq1": ("ea", "tank_p", "e1"), "xq2": ("eb", "tank_n", "e2"),
     "xqg1": ("tank_n", "fs_p", "ge1"), "xqg2": ("tank_p", "fs_n", "ge2"), "xqd": ("cd", "qref", "tank_ct"),
@@ -358,12 +358,14 @@ for x in (-ROW2_EDGE - 0.5, ROW2_EDGE + 0.5):
 
 # resistor row: loads and the bias dividers, lower ends into the upper channel
 # Their drops are on Metal4, so that they pass over the collector drops of row 1 in the same channel.
-RESISTOR_ROW = [("xrln", "vcc", "on"), ("xrob", "vcc", "obias"), ("xran2", "vcc", "ao_n"), ("xrcn", "vcc", "tn")]
+RESISTOR_ROW = [("xrln", "vcc", "on"), ("xrob", "vcc", "obias"), ("xran2", "vcc", "ao_n"), ("xrcn", "vcc", "tn"),
+                ("xrcfn", "vcc", "vfol")]
 x = 2.2
 for name, upper_net, lower_net in RESISTOR_ROW:
     w = SIZES[name]["w"]
     resistor(name, x, RESISTOR_Y, upper_net, lower_net, "top", "upper", "m4")
-    partner = {"xrln": ("xrlp", "op"), "xrcn": ("xrcp", "tp"), "xran2": ("xrap2", "ao_p"), "xrob": ("xrref", "qref")}
+    partner = {"xrln": ("xrlp", "op"), "xrcn": ("xrcp", "tp"), "xran2": ("xrap2", "ao_p"), "xrob": ("xrref", "qref"),
+               "xrcfn": ("xrcfp", "vfol")}
     other, other_net = partner[name]
     resistor(other, -x - SIZES[other]["w"], RESISTOR_Y, upper_net, other_net, "top", "upper", "m4")
     x += max(w, SIZES[other]["w"]) + 1.5

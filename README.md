@@ -129,7 +129,9 @@ varactor (sg13_hv_svaricap) was the first choice, but its model stops ngspice's 
 The TIA and the loop pair take their tails from ngain, which rises about as T² (a PTAT current plus a clipped
 PTAT-minus-CTAT term), because the quad's conversion gain falls as 1/T at a fixed LO amplitude and the tank's Q falls
 hot. The degenerated RF pair and every other tail take the temperature-flat nbias, so the Gilbert loads' drop and
-the swings across rppd loads hold over temperature.
+the swings across rppd loads hold over temperature. Because ngain and regen's swing are largest on fast silicon at
+125 °C, the TIA's loads drop up to 0.63 V there, so the loop followers' collectors sit on vfol, 0.2 V below vcc, to
+keep them within 1.5 V.
 
 The static dividers (ip/div2_fast.spice, ip/div2.spice) are ECL master-slave latches with rppd loads. The output
 buffer (ip/outbuf.spice) is a differential pair driven from the last divider's collector-level output. The input
@@ -192,6 +194,7 @@ from the netlists (benches/include/vce.inc).
 | Bench | What runs | Rows |
 |---|---|---|
 | divide | Macro at 79 GHz, 400 mVpp, trimmed code; once a corner, once at 3.465 V, 10 mismatch samples at typical; at 250 mVpp, 5 mismatch samples at slow_hot | function_typical, function, function_mismatch, swing, duty, duty_mismatch, vce, vce_high_supply, current, least_input_mismatch |
+| breakdown | Macro at 76 and 79 GHz, 400 mVpp, largest Vce of every HBT; fast_cold's process at 125 °C and 3.135 and 3.465 V, typical's at 125 °C and 3.3 and 3.465 V, each at its corner's searched code | vce_hot_fast_76, vce_hot_fast_79, vce_hot_typical_76, vce_hot_typical_79 |
 | band | Macro at 76 and 82 GHz, 400 mVpp; at typical also at -40 and 125 °C | band_76, band_82, band_76_temperature, band_82_temperature |
 | sensitivity | Macro, six-step bisection on regen's envelope, then one long run at the result, raised a step at a time (up to four) while it does not count 16 | sensitivity |
 | stability | The plain deck benches/stability.sp (macro with no input after the kick, at the code of highest peak loop gain, code 0 at three corners and code 3 at fast_cold), then the TIA and bias loop gains by Tian's method (.ac on the macro bench, each loop cut in a copy of the netlist) | tia_stability, bias_stability, no_input |

@@ -521,3 +521,32 @@ codes 0 to 3 at typical), so a shift of one bank step has no meaning, and the st
 the fault gave no trim_centre figure at all (fault check of the clean-clone CI run of commit 4df674a). The bench
 now leaves out only shift_error_ghz in that case, says so in its log, and prints the search's figures. The fault
 then moved the searched centre to 9.78, 5.72, 0.84 and 8.78 GHz (fault check of the CI run of commit cfa4c8d).
+
+## Loop followers past 1.5 V on hot fast silicon
+The loop followers' Vce is the TIA's load drop plus their own Vbe and the swing on tp. The TIA's tail takes ngain,
+which is largest on fast silicon at 125 °C, and regen's swing there is about twice that at slow_hot. With their
+collectors on vcc the followers reached 1.593 V at 76 GHz and 1.564 V at 79 GHz on fast_cold's process at 125 °C
+and 3.465 V, 1.563 and 1.536 V at 3.135 V, and 1.523 and 1.506 V on typical silicon at 125 °C and 3.465 V (1.512 V
+at 76 GHz and 3.3 V) (breakdown bench, signoff sim of rows vce_hot_fast_76 to vce_hot_typical_79 on commit ffbd015
+with the bench added, extracted core). The locked corners reach 125 °C only on slow silicon, where ngain and the
+swing are least, so no locked row had seen it. The TIA's loads drop 0.63 V on average there, against 0.58 V on slow
+silicon at 125 °C and 3.135 V (breakdown decks of make crossed with a measure added by hand). The followers'
+collectors now share vfol, two 66 ohm rppd below vcc, which drop 0.2 V at their 6 mA. Because the two followers
+swing in antiphase, their summed current and vfol hold nearly steady, so vfol has no bypass. A 0.6 pF MIM from vfol
+to vcc gave 1.391 V against 1.402 V without it, in a deck of the fast 125 °C, 3.465 V case edited by hand. A
+resistor in each follower's own collector would move with that follower's current and load tp through its
+base-collector capacitance, which the shared node avoids. On the redrawn regen the four rows read 1.403, 1.400,
+1.336 and 1.333 V, and the loop pair (1.38 V in the hand-edited deck) is next in line behind the followers. Their
+base-collector junction is forward-biased by 0.15 V at worst, on fast silicon at -40 °C and 3.465 V, where ngain
+and the drop are least (four hand-edited decks read: fast and typical silicon at -40 °C and 3.465 V, fast at 125 °C
+and 3.465 V, slow at 125 °C and 3.135 V). The least input at slow_hot stayed at 242.2 mVpp (signoff sim of the
+sensitivity bench), and without mismatch at 250 mVpp the tank grows by the same 1.92 between the divide bench's two
+windows.
+
+The two new resistors move the kit's mismatch draws of every later device, so the five slow_hot samples at 250 mVpp
+are new dice. Sample 4 divides, sample 1 divides in regen (205 mVpp tank) while the output counts 8 input periods,
+sample 2 is still building (15 mVpp), and samples 3 and 5 do not start (signoff sim of the divide bench, slow_hot,
+250 mVpp). With each sample's draws held and the followers' collectors put back on vcc by hand in the same decks,
+samples 1, 2, 3 and 5 gave the same tanks within 1 mVpp and the same counts, and with the old draws an ideal 33 ohm
+resistor and 0.6 pF on vfol left samples 1, 2, 3 and 5 within 0.5 mVpp of their old tanks. So the change itself
+turns no sample from dividing to failing or back.
