@@ -12,7 +12,7 @@ module trim_search_tb;
     localparam int SEARCH_CYCLES = 19488;
     localparam int TIMEOUT_CYCLES = SEARCH_CYCLES + 2000;
 
-    // the ECL chain's own rate when regen stalls, 79 GHz / 13.19
+    // a stalled regen's chain running free at 79 GHz / 13.19, a case for the logic and not the circuit's rate
     localparam real FREE_RUNNING_HALF_PS = 13.19 / 79.0 * 1.0e3 / 2.0;
 
     logic        clk = 1'b0;

@@ -12,6 +12,10 @@ make divide     # the macro at 79 GHz and 400 mVpp, typical corner, with its fig
 make test       # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
+Input amplitudes are differential peak-to-peak voltages delivered into the matched 100 ohm differential load. The
+source's open-circuit voltage is twice that, so a 400 mVpp input is a source set to 800 mVpp open-circuit behind 50
+ohm per side.
+
 Both commands need the machine's own tools: `signoff` (the project's sign-off command), ngspice 45 with the
 IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE` (for the layouts), Icarus
 Verilog (iverilog, vvp) for the model and the trim logic, Yosys with read_slang, OpenROAD, KLayout and the OpenROAD
@@ -104,7 +108,7 @@ levers).
 |---|---|---|---|
 | vcc, vss | supply | 3.3 V ±5 % | One supply; the top cell holds 9.6 pF of MIM decoupling |
 | in_p, in_n | input | any DC level, AC-coupled on chip | VCO input, 76 to 82 GHz, 100 ohm differential termination |
-| out_p, out_n | output | collector level, vcc - 0.1 to 0.5 V | Divided output, about 5 GHz, drives 100 fF per pin |
+| out_p, out_n | output | collector level, high at vcc and low about 0.3 V below it (102 ohm at 3 mA) | Divided output, about 5 GHz, drives 100 fF per pin |
 | trim0 to trim3 | input | 1.2 V CMOS (1.08 to 1.32 V) | Trim code, trim0 is the LSB, code 8 is nominal |
 
 ## Design
@@ -148,8 +152,9 @@ lets each settle for 200 cycles, opens a 1,000-cycle (10 µs) count window and t
 edges. A count within the tolerance input of the expected 49,375 (79 GHz) passes. It keeps the longest run of
 passing codes and puts out its middle. Of the two middle codes of an even run it takes the upper one, unless the
 run touches code 0 alone (doc/middle_rule.md), and the whole search takes 19,488 cycles (194.88 µs). The tolerance is an
-input, because the VCO runs open loop during the search. The trim bench sets it to 494 counts (1 %), well below the
-20 to 30 % by which the static dividers' own free-running rate exceeds f/16 when regen stalls.
+input, because the VCO runs open loop during the search. The trim bench sets it to 494 counts (1 %). It must stay
+near 1 %, because a stalled regen leaves the static dividers running free close to f/16 at slow_hot, and a wider
+tolerance would pass such a code as dividing.
 
 The real-number model (model/hatrex_model.sv) maps the input frequency f, amplitude A and code to the output. regen
 divides while K(A, f) |H(f/2, code)| ≥ 1, where H is regen's loop gain with the quad held switched (Tian's method,

@@ -22,7 +22,7 @@ fast_cold (fast process, -40 °C, 3.465 V), each at its searched trim code.
 | Junction temperature | -40 | 27 | 125 | °C |
 | Trim pin high level | 1.08 | 1.2 | 1.32 | V |
 | Input frequency | 76 | 79 | 82 | GHz |
-| Input amplitude, differential from 50 ohm per side | 250 | 400 | | mVpp |
+| Input amplitude, differential, delivered into a matched 100 ohm load (the source's open-circuit voltage is twice this) | 250 | 400 | | mVpp |
 
 ## Ports
 
@@ -30,7 +30,7 @@ fast_cold (fast process, -40 °C, 3.465 V), each at its searched trim code.
 |---|---|---|---|
 | vcc, vss | supply | 3.3 V ±5 % | One supply; the top cell holds 9.6 pF of MIM decoupling |
 | in_p, in_n | input | any DC level, AC-coupled on chip | VCO input, 100 ohm differential termination |
-| out_p, out_n | output | collector level, vcc - 0.1 to 0.5 V | Divided output, about 5 GHz, 100 fF per pin |
+| out_p, out_n | output | collector level, high at vcc and low about 0.3 V below it (102 ohm at 3 mA) | Divided output, about 5 GHz, 100 fF per pin |
 | trim0 to trim3 | input | 1.2 V CMOS | Trim code, trim0 is the LSB, code 8 is nominal, a higher code moves the band up |
 
 ## Specification
