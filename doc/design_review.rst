@@ -62,8 +62,8 @@ while the plan was read a second time, follow in the same form (R1 to R4).
      - Serious
      - Short judged runs, bisection in one deck, characterisation by .ac and open-loop runs.
      - Measured run times in doc/run_times.md and the CI wall time in the README: 59.4 minutes on a clean clone of
-       commit 42af390 against the 30 aimed at, then 21.0 minutes on commit cfa4c8d (D17) and 22.2 minutes on
-       commit 5cb868f.
+       commit 42af390 against the 30 aimed at, then 21.0 minutes on commit cfa4c8d (D17), 22.2 minutes on
+       commit 5cb868f and 22.3 minutes on commit 036f827.
    * - D8
      - Vbe at -40 °C is 0.99 V, which put the quad near 1.4 V.
      - Minor
@@ -191,8 +191,8 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
        run of commit 5cb868f every rule gives 3.10 GHz, set by fast_cold's unbounded run, and at the next-worst
        corner, slow_cold, the upper and frequency rules give 2.63 GHz against the lower rule's 2.67 GHz. The search takes the upper middle code of an even run unless the run
        touches code 0 alone, and the logic bench's cases follow it. Project row trim_shift_error holds each
-       corner's worst error at 1.5 GHz: 1.31, 2.63, 2.15 and 3.10 GHz at typical, slow_cold, slow_hot and
-       fast_cold with the degenerated gain chain (make trim at commit 91ad6d1), so it is missed at three corners
+       corner's worst error at 1.5 GHz: 1.42, 2.49, 2.14 and 3.06 GHz at typical, slow_cold, slow_hot and
+       fast_cold with the degenerated gain chain (CI run of commit 036f827), so it is missed at three corners
        (signoff/pending).
    * - D14
      - Moving the T² rise out of the RF pair puts the TIA's followers at 1.50 V Vce before any swing and
@@ -211,10 +211,10 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - Critical
      - Division at 250 mVpp at slow_hot over five mismatch samples is a project row, the loop pair's offset is cured
        before G is narrowed, and the window 1.3 to 1.6 at Q ≥ 5 is named at each corner.
-     - Project row least_input_mismatch (bench divide, slow_hot, 250 mVpp, samples 1 to 5), met in two of the five
-       samples since the loop pair was degenerated (none before), and trim_run_bounded (signoff/pending). The trim
-       bench prints G at every corner (loop_gain_g): 2.55, 1.90, 1.20 and 4.48 at typical, slow_cold, slow_hot and
-       fast_cold (make trim at commit 91ad6d1).
+     - Project row least_input_mismatch (bench divide, slow_hot, 250 mVpp, samples 1 to 5), met in one of the five
+       samples of the current draw (sample 4, CI run of commit 036f827), and trim_run_bounded (signoff/pending).
+       The trim bench prints G at every corner (loop_gain_g): 2.54, 1.89, 1.20 and 4.47 at typical, slow_cold,
+       slow_hot and fast_cold (CI run of commit 036f827).
    * - D16
      - Raising K at 110 GHz raises it at 79 GHz too, so a steeper K cure widens the band; the 8 mA followers made
        codes 0 to 12 pass and the pick 6.35 GHz low.
@@ -222,7 +222,7 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - K's slope, H and Q move together, with G at slow_hot between 1.25 and the bounded-run limit for its Q.
      - The trim bench's K, conversion_slope and loop_gain_g at slow_hot, and rows sensitivity and trim_centre.
        With the input followers at 11 mA, K's slope at slow_hot is 1.47 and G there 1.20, the least input 242.2 mVpp
-       and the trim centre 0.90 GHz from 79 GHz. A trial that raised G at slow_hot to 1.29 moved the trim centre at
+       and the trim centre 0.91 GHz from 79 GHz. A trial that raised G at slow_hot to 1.29 moved the trim centre at
        slow_cold to 2.54 GHz and was taken back (doc/design_notes.md).
    * - D17
      - The spec runs took 205 CPU-minutes and the fault check repeated the trim bench, so CI could not reach 30
@@ -231,9 +231,9 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - CPU-minutes cut by measured levers (the transient's step and charge tolerance, the operating point found
        once in the trim bench, the agree bench started from the model's edges), the sensitivity bench's 6 ns
        counted run kept, and every bench's minutes sized for a machine twice as slow.
-     - doc/run_times.md from the clean-clone CI run of commit 5cb868f: 22.2 minutes in all, 81 CPU-minutes of
-       specification runs (205 in 42af390, 82 in cfa4c8d), and every run under a third of its bench's minutes (the
-       longest the agree bench's 6.8 of 30). The README gives the whole run's time.
+     - doc/run_times.md from the clean-clone CI run of commit 036f827: 22.3 minutes in all, 82 CPU-minutes of
+       specification runs (205 in 42af390), and every run under a third of its bench's minutes (the longest the
+       agree bench's 6.6 of 30). The README gives the whole run's time.
    * - D18
      - The loop followers reach 1.59 V Vce on fast silicon at 125 °C and 3.465 V, where ngain and regen's swing
        peak.

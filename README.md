@@ -38,7 +38,7 @@ failing item stands in signoff/pending with its reason.
 ## Results
 
 The table below is spec/table.md of `signoff run signoff/hatrex.toml` from `.ci/run` on a clean clone of commit
-5cb868f, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
+036f827, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. Every transistor figure
 simulates the drawn regen and div2_fast from their extracted netlists (capacitance only, parallel MOS fingers
 merged; see Drawn core) and inbuf, the spiral's model, div2, outbuf and bias from their schematics, each corner at
 the code that the trim search picked there (trim/codes.spice). signoff marks a row "met on the schematic" while any
@@ -49,58 +49,63 @@ bench at each corner. In the same run signoff/regen.toml and signoff/div2_fast.t
 |---|---|---|---|---|---|---|---|
 | Divides by 16 at 79 GHz and 400 mVpp, typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
 | Divides by 16 at 79 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
-| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
+| Divides by 16 at 76 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | typical | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp (transistors, extracted core) | at least 15.99, at most 16.01 | 16 |  | slow_hot | 16 | 16 | met on the schematic |
 | Minimum differential input for division by 16 at 79 GHz (transistors, extracted core) | at most 250 | 242.19 | mVpp | slow_hot | 54.688 | 242.19 | met on the schematic |
-| Differential output swing into 100 fF (transistors) | at least 300 | 617.95 | mVpp | slow_hot | 617.95 | 681.38 | met on the schematic |
-| Output duty cycle (transistors) | at least 45, at most 55 | 49.999 | % | slow_hot | 49.999 | 50.001 | met on the schematic |
-| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 50.363 | % | typical sample 9 | 49.656 | 50.363 | met on the schematic |
-| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.4487 | V | slow_hot | 1.3442 | 1.4487 | met on the schematic |
-| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.473 | V | slow_hot vdd=3.465 | 1.3612 | 1.473 | met on the schematic |
-| Supply current at the trimmed code, typical (transistors) | at most 120 | 87.054 | mA | typical | 87.054 | 87.054 | met on the schematic |
-| Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 111.2 | deg | slow_hot | 111.2 | 126.2 | met on the schematic |
+| Differential output swing into 100 fF (transistors) | at least 300 | 617.92 | mVpp | slow_hot | 617.92 | 681.43 | met on the schematic |
+| Output duty cycle (transistors) | at least 45, at most 55 | 50.002 | % | slow_hot | 49.998 | 50.002 | met on the schematic |
+| Output duty cycle over mismatch at typical (transistors) | at least 45, at most 55 | 49.591 | % | typical sample 3 | 49.591 | 50.397 | met on the schematic |
+| Largest HBT collector-emitter voltage (transistors) | at most 1.5 | 1.3805 | V | slow_cold | 1.3274 | 1.3805 | met on the schematic |
+| Largest HBT collector-emitter voltage at 3.465 V (transistors) | at most 1.5 | 1.4145 | V | slow_cold vdd=3.465 | 1.361 | 1.4145 | met on the schematic |
+| Supply current at the trimmed code, typical (transistors) | at most 120 | 87.052 | mA | typical | 87.052 | 87.052 | met on the schematic |
+| Phase margin of the transimpedance stage's shunt-feedback loop (transistors) | at least 45 | 111.1 | deg | slow_hot | 111.1 | 126.2 | met on the schematic |
 | Least phase margin of the bias cell's amplifier loops (transistors) | at least 45 | 57.12 | deg | fast_cold | 57.12 | 64.55 | met on the schematic |
-| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.04754 | mVpp | fast_cold | 0.02803 | 0.04754 | met on the schematic |
+| Regenerative stage output with no input after a kick, at the trim code of highest loop gain (transistors) | at most 10 | 0.04767 | mVpp | fast_cold | 0.02805 | 0.04767 | met on the schematic |
 | Bias start-up from a supply ramp to within 1% of its final tail current (transistors) | at most 10 | 4.7814 | us | slow_cold | 2.4849 | 4.7814 | met on the schematic |
-| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 1.1348 | GHz | typical | 0.2719 | 1.1348 | met on the schematic |
+| Distance of the picked code's band centre at 400 mVpp from 79 GHz (model) | at most 1.5 | 1.1613 | GHz | typical | 0.2879 | 1.1613 | met on the schematic |
 | Trim search duration (model and logic) | at most 200 | 194.88 | us | typical | 194.88 | 194.88 | met on the schematic |
 | The transistor benches run at the code that the search picked (1 when they do) | at least 1 | 1 |  | typical | 1 | 1 | met on the schematic |
-| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 79.579 | GHz | typical | 79.579 | 80.445 | measured on the schematic (stretch) |
+| Band centre at 400 mVpp before trim, at code 8 (model, reported) | no limit | 79.55 | GHz | typical | 79.55 | 80.429 | measured on the schematic (stretch) |
 | Model against transistor band edges at 400 mVpp, typical | at most 3 | 1.73 | % | typical | 1.73 | 1.73 | met on the schematic |
-| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 102.39 | GHz | slow_hot | 102.39 | 120 | met on the schematic (stretch) |
+| Highest input frequency divided at 400 mVpp over the trim codes (model) | at least 88 | 102.23 | GHz | slow_hot | 102.23 | 120 | met on the schematic (stretch) |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2.7834 | ns | typical | 2.7834 | 2.7834 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1048 | ns | typical | 0.1048 | 0.1048 | met |
 | Routing and DRC violations after detailed routing | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Timing derate applied in the flow | at least 5 | 5 | % | typical | 5 | 5 | met |
-| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 1 | 16 | 16 | met on the schematic |
-| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 2 | 0 | 16.01 | missed on the schematic |
+| Divides by 16 at 79 GHz and 400 mVpp over mismatch at typical (transistors) | at least 15.99, at most 16.01 | 16 |  | typical sample 6 | 16 | 16 | met on the schematic |
+| Divides by 16 at 79 GHz and 250 mVpp at slow_hot over mismatch (transistors) | at least 15.99, at most 16.01 | 0 |  | slow_hot ain=0.25 sample 3 | 0 | 18.645 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at -40 and 125 C, typical process, at the typical corner's code (transistors) | at least 15.99, at most 16.01 | 16 |  | typical temp=-40 | 16 | 16 | met on the schematic |
-| Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 104.6 | ns | slow_hot | 79.33 | 104.6 | met on the schematic |
+| Regen's bank wells and gain bias within 1 % of their step after the 7 to 8 code step (transistors) | at most 1000 | 104.6 | ns | slow_hot | 79.34 | 104.6 | met on the schematic |
 | The run of codes that divide 79 GHz at 300 mVpp is bounded on both sides, so the search centres it (model) | at least 1 | 0 |  | typical | 0 | 1 | missed on the schematic |
-| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -1.1348 | GHz | typical | -1.1348 | 0.948 | missed on the schematic |
+| Signed offset of the picked code's band centre at 400 mVpp from 79 GHz (model) | at least -1, at most 1 | -1.1613 | GHz | typical | -1.1613 | 0.9031 | missed on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_cold, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_cold corner_index=4 | 16 | 16 | met on the schematic |
 | Divides by 16 at 76 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
 | Divides by 16 at 82 GHz and 400 mVpp at slow_hot, at the shared slow-silicon code (transistors) | at least 15.99, at most 16.01 | 16 |  | slow_hot corner_index=5 | 16 | 16 | met on the schematic |
-| Spread of regen's peak loop gain with the quad held switched across the 16 codes, half the range over the mean (transistors, trim bench) | at most 5 | 13.27 | % | slow_cold | 5.13 | 13.27 | missed on the schematic |
-| Quad's conversion gain at 300 mVpp, 50 GHz over 110 GHz (transistors, trim bench) | at most 1.3 | 1.469 |  | slow_hot | 1.05 | 1.469 | missed on the schematic |
-| Largest distance from 79 GHz of the searched code's band centre at 400 mVpp over tank shifts of -1 to +1 bank step (model) | at most 1.5 | 3.103 | GHz | fast_cold | 1.308 | 3.103 | missed on the schematic |
+| Spread of regen's peak loop gain with the quad held switched across the 16 codes, half the range over the mean (transistors, trim bench) | at most 5 | 13.53 | % | slow_cold | 5.244 | 13.53 | missed on the schematic |
+| Quad's conversion gain at 300 mVpp, 50 GHz over 110 GHz (transistors, trim bench) | at most 1.3 | 1.469 |  | slow_hot | 1.051 | 1.469 | missed on the schematic |
+| Largest distance from 79 GHz of the searched code's band centre at 400 mVpp over tank shifts of -1 to +1 bank step (model) | at most 1.5 | 3.059 | GHz | fast_cold | 1.422 | 3.059 | missed on the schematic |
+| Largest HBT collector-emitter voltage at 76 GHz, fast process at 125 C (transistors) | at most 1.5 | 1.4029 | V | fast_cold temp=125 vdd=3.465 | 1.3754 | 1.4029 | met on the schematic |
+| Largest HBT collector-emitter voltage at 79 GHz, fast process at 125 C (transistors) | at most 1.5 | 1.3996 | V | fast_cold temp=125 vdd=3.465 | 1.3872 | 1.3996 | met on the schematic |
+| Largest HBT collector-emitter voltage at 76 GHz, typical process at 125 C (transistors) | at most 1.5 | 1.3357 | V | typical temp=125 vdd=3.465 | 1.327 | 1.3357 | met on the schematic |
+| Largest HBT collector-emitter voltage at 79 GHz, typical process at 125 C (transistors) | at most 1.5 | 1.333 | V | typical temp=125 vdd=3.465 | 1.3239 | 1.333 | met on the schematic |
 
-Per corner, the least input at 79 GHz is 101.6, 125.0, 242.2, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold), and the
-output swing 653, 638, 618, 681 mVpp; doc/datasheet.md has these and the trim search's results per corner. The
-trim search's centre lies within 1.5 GHz of 79 GHz at all four corners. At 250 mVpp at slow_hot two of the five
-mismatch samples divide, because the loop gain there has little margin (signoff/pending). The TIA's own loop gain
-peaks at 3 to 4.6 dB, with 111 to 126 degrees of phase margin. At fast_cold the supply is already 3.465 V, so both
-Vce rows take the same run there. The no-input row runs at the code of highest peak loop gain on the extracted
-regen, code 0 at three corners and code 3 at fast_cold. The whole `.ci/run` took 22.2 minutes on the 8-core
-machine on a clean clone of commit 5cb868f: the spec check 11.7 minutes and the fault check 9.8, against the 30
-that the specification aims at. The run on commit 7b76f32, which moved the no-input bench to code 3 at fast_cold,
-took 22.7 minutes and gave the same table. Every bench run took under a third of its bench's minutes, the longest the agree
-bench's 6.8 minutes, so CI still lands on a machine twice as slow (doc/run_times.md has each bench's runs and the
-levers).
+Per corner, the least input at 79 GHz is 101.6, 132.8, 242.2, 54.7 mVpp (typical, slow_cold, slow_hot, fast_cold),
+and the output swing 653, 638, 618, 681 mVpp. doc/datasheet.md has these and the trim search's results per corner.
+The trim search's centre lies within 1.5 GHz of 79 GHz at all four corners. At 250 mVpp at slow_hot one of the five
+mismatch samples divides, because the loop gain there has little margin (signoff/pending). The TIA's own loop gain
+peaks at 3.1 to 5.7 dB, with 111 to 126 degrees of phase margin. At fast_cold the supply is already 3.465 V, so both
+Vce rows take the same run there. At 125 °C the largest Vce is 1.403 V on fast silicon and 1.336 V on typical
+silicon, both at 3.465 V and 76 GHz (bench breakdown), and over typical, slow and fast silicon at every crossing of
+supply and temperature it is 1.416 V at worst (make crossed, doc/crossed_corners.md). The no-input row runs at the
+code of highest peak loop gain on the extracted regen, code 0 at three corners and code 3 at fast_cold. The whole
+`.ci/run` took 22.3 minutes on the 8-core machine on a clean clone of commit 036f827: the spec check 10.9 minutes
+and the fault check 10.7, against the 30 that the specification aims at. Every bench run took under a third of its
+bench's minutes, the longest the agree bench's 6.6 minutes, so CI still lands on a machine twice as slow
+(doc/run_times.md has each bench's runs and the levers).
 
 ## Ports
 

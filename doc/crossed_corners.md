@@ -6,7 +6,7 @@ that cross them (sweeps/crossed.toml): the macro at 79 GHz and 400 mVpp (inbuf, 
 div2_fast alone, the bias cell's start-up, and the stability bench. It also runs the breakdown bench, the macro at
 76 and 79 GHz with the largest Vce of every HBT, on typical, slow and fast silicon at every crossing of -40, 27 and
 125 °C with 3.135, 3.3 and 3.465 V. These runs are outside CI. The figures below are from `make crossed` on the
-redrawn regen with the loop followers on vfol, with regen and div2_fast extracted and the other blocks as
+netlists and layout of commit ee1f192, with regen and div2_fast extracted and the other blocks as
 schematics. Each corner runs at the searched code of the locked corner whose process it shares: code 7 on typical
 and slow silicon and code 8 on fast silicon.
 

@@ -465,7 +465,8 @@ untrimmed centre at 79.6 GHz at typical.
 ## Headroom and layout slips of the redesign
 With a 130 ohm TIA load on a 5 mA ngain tail, the loop followers reached 1.508 V collector-emitter at slow_hot
 (divide bench, schematic), because the TIA's drop at 125 °C (0.65 V) adds to the followers' Vbe. The loads went
-to 110 ohm, and the largest Vce is now 1.449 V (1.473 V at 3.465 V) on the extracted core. In the layout, the loop
+to 110 ohm, which brought the largest Vce at slow_hot to 1.449 V (1.473 V at 3.465 V) on the extracted core, before
+the loop followers moved to vfol (below). In the layout, the loop
 pair's 40 ohm degeneration resistor at 8 um width left its contact heads too close in the sideways placement
 between the emitters (ContBar and Metal1 spacing errors, and LVS lost the resistor), so it stays at 6 um. With the
 quad back at Nx=4, row 1 grew and the LO coupler's lower-plate drop crossed out_p on Metal4; the script stopped
@@ -550,3 +551,10 @@ sample 2 is still building (15 mVpp), and samples 3 and 5 do not start (signoff 
 samples 1, 2, 3 and 5 gave the same tanks within 1 mVpp and the same counts, and with the old draws an ideal 33 ohm
 resistor and 0.6 pF on vfol left samples 1, 2, 3 and 5 within 0.5 mVpp of their old tanks. So the change itself
 turns no sample from dividing to failing or back.
+
+In the clean-clone CI run of commit 036f827 the least input at slow_cold read 132.8 mVpp against 125.0 mVpp before,
+one step of the sensitivity bench's bisection, which was not traced further, and the other three corners read as
+before. The trim bench kept its codes and G (2.54, 1.89, 1.20 and 4.47). Its worst centre error over tank shifts
+rose from 1.31 to 1.42 GHz at typical and fell at the other corners, the loop gain's spread across the codes rose by
+about 0.2 points at each corner, and slow_hot's run of passing codes lost code 10 (codes 4 to 9, still searched to
+code 7).
