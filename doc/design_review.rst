@@ -200,7 +200,7 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - Critical
      - The RF pair takes a flat split tail with 40 ohm between its emitters, so its gain follows that resistor and
        needs no T² rise, and its loads' drop holds at 125 °C. The TIA and the loop pair keep ngain, with the TIA's
-       loads at 110 ohm and the loop followers' collectors 0.2 V below vcc (D18). The input followers run at 11 mA
+       loads at 110 ohm and the loop followers' collectors 0.2 V below vcc (D22). The input followers run at 11 mA
        to hold the LO towards 110 GHz at slow_hot. Putting the RF pair back on ngain was tried and taken back, because twice
        the quad's current at 125 °C steepened K's slope (doc/design_notes.md).
      - Rows vce and vce_high_supply at every corner, and project row conversion_slope from the trim bench's K at
@@ -234,9 +234,8 @@ limits, the circuit, the notes, the search and the model, and ran no simulation.
      - doc/run_times.md from the clean-clone CI run of commit 036f827: 22.3 minutes in all, 82 CPU-minutes of
        specification runs (205 in 42af390), and every run under a third of its bench's minutes (the longest the
        agree bench's 6.6 of 30). The README gives the whole run's time.
-   * - D18
-     - The loop followers reach 1.59 V Vce on fast silicon at 125 °C and 3.465 V, where ngain and regen's swing
-       peak.
-     - Minor
-     - Their collectors share vfol, 0.2 V below vcc.
-     - Project rows vce_hot_fast_76 to vce_hot_typical_79 (bench breakdown), and make crossed.
+   * - D22
+     - Loop followers reach 1.593 V Vce on fast silicon at 125 °C and 3.465 V (bench breakdown, ffbd015).
+     - Serious
+     - Collectors on vfol, 0.2 V below vcc. The ngain clamp (D19) is not built.
+     - Project rows vce_hot_fast_76 to vce_hot_typical_79, make crossed.

@@ -47,7 +47,7 @@ xrfn tn on vss rppd w=2u l=3.19u
 
 * loop followers and level shift
 * The followers' collectors sit 0.2 V below vcc on vfol, so that the TIA's drop on hot fast silicon leaves them
-* under 1.5 V. vfol carries the sum of both followers' currents, which holds nearly steady, so it needs no bypass.
+* under 1.5 V. vfol carries the sum of both followers' currents, in which the f/2 swing cancels, so it has no bypass.
 xrcfp vcc vfol vss rppd w=5u l=1u                     $ 66 ohm, the two in parallel drop 0.2 V at 6 mA
 xrcfn vcc vfol vss rppd w=5u l=1u
 xqf1 vfol tp fb_p vss npn13G2 Nx=4                    $ 3 mA, Nx=4 halves the intrinsic emitter resistance that moves with the HBT corner

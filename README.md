@@ -138,9 +138,8 @@ varactor (sg13_hv_svaricap) was the first choice, but its model stops ngspice's 
 The TIA and the loop pair take their tails from ngain, which rises about as T² (a PTAT current plus a clipped
 PTAT-minus-CTAT term), because the quad's conversion gain falls as 1/T at a fixed LO amplitude and the tank's Q falls
 hot. The degenerated RF pair and every other tail take the temperature-flat nbias, so the Gilbert loads' drop and
-the swings across rppd loads hold over temperature. Because ngain and regen's swing are largest on fast silicon at
-125 °C, the TIA's loads drop up to 0.63 V there, so the loop followers' collectors sit on vfol, 0.2 V below vcc, to
-keep them within 1.5 V.
+the swings across rppd loads hold over temperature. Because ngain, the TIA's drop and regen's swing are largest on
+fast silicon at 125 °C, the loop followers' collectors sit on vfol, 0.2 V below vcc, to keep them within 1.5 V.
 
 The static dividers (ip/div2_fast.spice, ip/div2.spice) are ECL master-slave latches with rppd loads. The output
 buffer (ip/outbuf.spice) is a differential pair driven from the last divider's collector-level output. The input

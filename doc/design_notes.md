@@ -533,16 +533,17 @@ with the bench added, extracted core). The locked corners reach 125 °C only on 
 swing are least, so no locked row had seen it. The TIA's loads drop 0.63 V on average there, against 0.58 V on slow
 silicon at 125 °C and 3.135 V (breakdown decks of make crossed with a measure added by hand). The followers'
 collectors now share vfol, two 66 ohm rppd below vcc, which drop 0.2 V at their 6 mA. Because the two followers
-swing in antiphase, their summed current and vfol hold nearly steady, so vfol has no bypass. A 0.6 pF MIM from vfol
-to vcc gave 1.391 V against 1.402 V without it, in a deck of the fast 125 °C, 3.465 V case edited by hand. A
-resistor in each follower's own collector would move with that follower's current and load tp through its
-base-collector capacitance, which the shared node avoids. On the redrawn regen the four rows read 1.403, 1.400,
-1.336 and 1.333 V, and the loop pair (1.38 V in the hand-edited deck) is next in line behind the followers. Their
-base-collector junction is forward-biased by 0.15 V at worst, on fast silicon at -40 °C and 3.465 V, where ngain
-and the drop are least (four hand-edited decks read: fast and typical silicon at -40 °C and 3.465 V, fast at 125 °C
-and 3.465 V, slow at 125 °C and 3.135 V). The least input at slow_hot stayed at 242.2 mVpp (signoff sim of the
-sensitivity bench), and without mismatch at 250 mVpp the tank grows by the same 1.92 between the divide bench's two
-windows.
+swing in antiphase, their f/2 currents cancel in vfol, which then ripples only at f, 81 mV peak-to-peak on a 0.20 V
+drop (waveform of the CI run's breakdown deck at fast_cold's process, 125 °C and 3.465 V, rerun with vfol, tp and
+the follower's emitter saved), so vfol has no bypass. A 0.6 pF MIM from vfol to vcc gave 1.391 V against 1.402 V
+without it, in a deck of the fast 125 °C, 3.465 V case edited by hand. A resistor in each follower's own collector
+would move with that follower's current and load tp through its base-collector capacitance, which the shared node
+avoids. On the redrawn regen the four rows read 1.403, 1.400, 1.336 and 1.333 V, and the loop pair (1.38 V in the
+hand-edited deck) is next in line behind the followers. Their base-collector junction is forward-biased by 0.15 V
+at worst, on fast silicon at -40 °C and 3.465 V, where ngain and the drop are least (four hand-edited decks read:
+fast and typical silicon at -40 °C and 3.465 V, fast at 125 °C and 3.465 V, slow at 125 °C and 3.135 V). The least
+input at slow_hot stayed at 242.2 mVpp (signoff sim of the sensitivity bench), and without mismatch at 250 mVpp the
+tank grows by the same 1.92 between the divide bench's two windows.
 
 The two new resistors move the kit's mismatch draws of every later device, so the five slow_hot samples at 250 mVpp
 are new dice. Sample 4 divides, sample 1 divides in regen (205 mVpp tank) while the output counts 8 input periods,
@@ -555,6 +556,6 @@ turns no sample from dividing to failing or back.
 In the clean-clone CI run of commit 036f827 the least input at slow_cold read 132.8 mVpp against 125.0 mVpp before,
 one step of the sensitivity bench's bisection, which was not traced further, and the other three corners read as
 before. The trim bench kept its codes and G (2.54, 1.89, 1.20 and 4.47). Its worst centre error over tank shifts
-rose from 1.31 to 1.42 GHz at typical and fell at the other corners, the loop gain's spread across the codes rose by
-about 0.2 points at each corner, and slow_hot's run of passing codes lost code 10 (codes 4 to 9, still searched to
-code 7).
+rose from 1.31 to 1.42 GHz at typical and fell at the other corners, the loop gain's spread across the codes rose
+by about 0.2 points at each corner, and slow_hot's run of passing codes lost code 10 (codes 4 to 9, still searched
+to code 7).
